@@ -35,3 +35,15 @@ Buffer tail short of its current
 
 Netlists missing from a clean build
    The Makefile's cell list left out buffer_dummy, which the top level uses, so a clean clone would have built no netlist for it. It is in the list, and CI builds every netlist from a clean clone.
+
+Drawn core heavier than its wiring estimate
+   The first extraction of the drawn core put 158 to 162 fF of wiring on each tank node, against the 30 fF that the schematic carried, and the core bench at tt read odd mode at code 0 at 4.706 GHz against 5.339 GHz on the schematic. Much of it is metal that the devices' own models leave out (switch stripes, the bank's top-plate strap over its bottom-plate feet, the varactor's coupling capacitor plate), and the rest is the metal5 bars and metal4 stubs. The 175 fF fixed nfet capacitor of each bank quarter was there only to fill the gap between the schematic and the band plan, so it was removed, and the drawn wiring now takes its place. With it removed, the same bench read 5.312 GHz.
+
+Resistor segments merged through a transistor terminal
+   The first version of the extraction merge joined the varactor's gate resistor and its bias resistor into one, because it counted only resistor and capacitor terminals on the bias node and missed the replica transistor there. signoff's comparison of the merged netlist with the schematic found 27 resistors against 38. Every transistor terminal now pins its net.
+
+Ports lost in a flattened extraction
+   Extracting a copy of the core flattened with Magic's flatten -nolabels gave a netlist with no ports, because the top cell's port labels did not survive the copy. The core is now extracted hierarchically and written flat by ext2spice, which keeps the ports and names each inner net after its instance (xpair_a/...).
+
+Resistor implant missing from a GDS written after DRC
+   In a Magic session that had already run drc check, gds write left out the resistor implant layer, and LVS then saw res_generic_po in place of res_high_po_0p35. The layout scripts write the GDS before any DRC is run.

@@ -1,10 +1,16 @@
 * Three-mode coil, lumped model
 
 .subckt coil A1 A2 B1 B2 M
-.param lp = 2.025n
-.param lc = 0.2n
-.param mps = 0.545n
-.param mpc = 0.025n
+
+* Windings
+* Every inductance is 2% above the first band plan, and the centre loop a
+* further 2%, to centre the bands on the drawn core's wiring. Lc sets the
+* expansion mode alone, because the centre loop carries no current in the
+* even and odd modes.
+.param lp = 2.066n
+.param lc = 0.2244n
+.param mps = 0.556n
+.param mpc = 0.0255n
 
 * Series losses for Q = 10 at 4 GHz
 .param rp = {2*3.14159265*4e9*lp/10}

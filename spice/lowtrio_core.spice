@@ -31,20 +31,4 @@ xvar_a2 A2 VTUNE VDD VSS varactor
 xvar_b1 B1 VTUNE VDD VSS varactor
 xvar_b2 B2 VTUNE VDD VSS varactor
 
-* Wire load estimates, dropped once the core is drawn
-cwire_a1 A1 VSS 30f
-cwire_a2 A2 VSS 30f
-cwire_b1 B1 VSS 30f
-cwire_b2 B2 VSS 30f
-cwire_cm CM VSS 40f
-cwire_en_outer EN_OUTER VSS 20f
-cwire_en_inner EN_INNER VSS 20f
-cwire_sw_even SW_EVEN VSS 20f
-cwire_sw_exp SW_EXP VSS 20f
-cwire_sw_odd SW_ODD VSS 20f
-cwire_code0 CODE0 VSS 20f
-cwire_code1 CODE1 VSS 20f
-cwire_code2 CODE2 VSS 20f
-cwire_code3 CODE3 VSS 20f
-cwire_vtune VTUNE VSS 20f
 .ends lowtrio_core

@@ -29,11 +29,11 @@ C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=bottom0}
 C {lab_pin.sym} 620 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=B0}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up, reverse biases the off junction} 840 -10 0 0 0.2 0.2 {}
+T {pull-up, reverse biases the off junction, recharges it in about 6 ns at ss} 840 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=bottom0}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=VDD}
@@ -51,11 +51,11 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=bottom1}
 C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=B1}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bottom pull-up} 1440 -10 0 0 0.2 0.2 {}
+T {pull-up, W follows the bottom1 capacitance} 1440 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1420 30 0 1 {name=l20 lab=bottom1}
 C {lab_pin.sym} 1420 0 0 1 {name=l21 lab=VDD}
@@ -77,11 +77,11 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l27 lab=bottom2}
 C {lab_pin.sym} 2020 30 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1980 0 0 0 {name=l30 lab=B2}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M6 L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bottom pull-up} 2240 -10 0 0 0.2 0.2 {}
+T {pull-up, W follows the bottom2 capacitance} 2240 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2220 30 0 1 {name=l32 lab=bottom2}
 C {lab_pin.sym} 2220 0 0 1 {name=l33 lab=VDD}
@@ -111,21 +111,12 @@ C {lab_pin.sym} 3220 -30 0 1 {name=l43 lab=bottom3}
 C {lab_pin.sym} 3220 30 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 3220 0 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 3180 0 0 0 {name=l46 lab=B3}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M8 L=0.15 W=1.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bottom pull-up} 3440 -10 0 0 0.2 0.2 {}
+T {pull-up, W follows the bottom3 capacitance} 3440 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3420 -30 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 3420 30 0 1 {name=l48 lab=bottom3}
 C {lab_pin.sym} 3420 0 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 3380 0 0 0 {name=l50 lab=B3}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M9 L=0.5 W=32 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fixed 0.17 pF, MOS for its small corner spread} 3640 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3620 -30 0 1 {name=l51 lab=T}
-C {lab_pin.sym} 3620 30 0 1 {name=l52 lab=T}
-C {lab_pin.sym} 3620 0 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 3580 0 0 0 {name=l54 lab=VDD}

@@ -1,0 +1,222 @@
+# Negative-gm pair layout
+
+namespace eval ::negm_pair_layout {}
+
+# Shift from the column centre to the lower-left corner
+set ::negm_pair_layout::shift_x 10.53
+set ::negm_pair_layout::shift_y 14.0
+
+# Convert microns to internal units
+proc ::negm_pair_layout::um {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc ::negm_pair_layout::ux {x} {
+    variable shift_x
+    return [um [expr {$x + $shift_x}]]
+}
+
+proc ::negm_pair_layout::uy {y} {
+    variable shift_y
+    return [um [expr {$y + $shift_y}]]
+}
+
+# Paint one rectangle
+proc ::negm_pair_layout::rect {layer x1 y1 x2 y2} {
+    box values [ux [expr {min($x1, $x2)}]] [uy [expr {min($y1, $y2)}]] \
+        [ux [expr {max($x1, $x2)}]] [uy [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Paint and label one port
+proc ::negm_pair_layout::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a generated device with its centre at (x, y)
+proc ::negm_pair_layout::place {instance device x y args} {
+    box values [ux $x] [uy $y] [ux $x] [uy $y]
+    magic::gencell sky130::$device $instance {*}$args
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[ux $x] - ($x2 - $x1) / 2}] [expr {[uy $y] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# Drop via1 on an S/D stripe, widening its metal1
+proc ::negm_pair_layout::stripe_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y1 - 0.05}] [expr {$x + 0.16}] [expr {$y2 + 0.05}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Wire one nf = 4 half at height y toward its gate and drain sides (-1 is left)
+proc ::negm_pair_layout::half {y gate_side drain_side} {
+    # Join the gate strips through the side link
+    set link [expr {1.37 * $gate_side}]
+    set edge [expr {1.6 * $gate_side}]
+    rect metal1 $edge [expr {$y + 2.16}] [expr {$gate_side < 0 ? 0.865 : -0.385}] [expr {$y + 2.39}]
+    rect metal1 $edge [expr {$y - 2.39}] [expr {$gate_side < 0 ? 0.385 : -0.865}] [expr {$y - 2.16}]
+    rect metal1 $link [expr {$y - 2.39}] $edge [expr {$y + 2.39}]
+    rect metal1 [expr {2.0 * $gate_side}] [expr {$y - 0.2}] $link [expr {$y + 0.2}]
+
+    # Strap the sources to the VSS buses
+    foreach x {-0.96 0 0.96} {
+        stripe_via $x [expr {$y - 1.8}] [expr {$y - 0.4}]
+    }
+    rect metal2 -4.5 [expr {$y - 1.9}] 4.5 [expr {$y - 0.3}]
+
+    # Lift the drains to the metal4 strap
+    foreach x {-0.48 0.48} {
+        stripe_via $x [expr {$y + 0.4}] [expr {$y + 1.8}]
+    }
+    rect metal2 -0.64 [expr {$y + 0.3}] 0.64 [expr {$y + 1.9}]
+    rect metal3 -0.64 [expr {$y + 0.3}] 0.64 [expr {$y + 1.9}]
+    rect via2 [expr {-0.06 * $drain_side}] [expr {$y + 0.45}] [expr {-0.54 * $drain_side}] [expr {$y + 1.75}]
+    rect via3 [expr {0.06 * $drain_side}] [expr {$y + 0.45}] [expr {0.54 * $drain_side}] [expr {$y + 1.75}]
+    rect metal4 [expr {-0.1 * $drain_side}] [expr {$y + 0.3}] [expr {2.95 * $drain_side}] [expr {$y + 1.9}]
+}
+
+# Land a resistor terminal on a metal2 line
+proc ::negm_pair_layout::terminal_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect via1 [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
+}
+
+# Tie a guard ring column through mcon
+proc ::negm_pair_layout::ring_tie {x1 x2 y} {
+    rect metal1 [expr {$x1 - 0.03}] [expr {$y - 0.25}] [expr {$x2 + 0.03}] [expr {$y + 0.25}]
+    rect viali $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc draw_negm_pair {} {
+    namespace eval ::negm_pair_layout {
+        set user_snap [snap]
+        snap internal
+        cellname create negm_pair
+        load negm_pair
+        box values 0 0 0 0
+
+        # Place the pair column
+        # Each device is split into two nf = 4 halves of W = 16 um, stacked as
+        # DP, DN, DN, DP, so both centroids sit at the cell centre. Every half
+        # is symmetric about x = 0 itself, and the DP wiring on the left
+        # mirrors the DN wiring on the right.
+        set rows {8.355 2.785 -2.785 -8.355}
+        set names {pair_p_top pair_n_top pair_n_bottom pair_p_bottom}
+        foreach y $rows instance $names {
+            place $instance sky130_fd_pr__nfet_01v8 0 $y w 4 l 0.15 nf 4
+        }
+        half 8.355 1 -1
+        half 2.785 -1 1
+        half -2.785 -1 1
+        half -8.355 1 -1
+
+        # Draw the tank buses
+        rect metal4 -2.95 -8.1 -1.95 10.3
+        rect metal4 1.95 -8.1 2.95 10.3
+
+        # Draw the gate buses
+        rect metal1 -2.35 -10.9 -1.95 12.7
+        rect metal1 1.95 -10.9 2.35 12.7
+
+        # Draw the VSS buses and tie the column ring
+        rect metal2 -4.5 -12.6 -3.0 8.1
+        rect metal2 3.0 -12.6 4.5 8.1
+        rect metal2 -4.5 -12.6 4.5 -11.25
+        rect metal1 -0.45 -11.7 0.45 -10.99
+        rect viali -0.3 -11.225 0.3 -11.055
+        rect via1 -0.15 -11.6 0.15 -11.3
+
+        # Place the gate resistors beside the column
+        # The enable resistor sits one ring pitch outside the left one, so the
+        # two share a guard ring column.
+        place gate_resistor_n sky130_fd_pr__res_high_po_0p35 -5.5 0 l 20
+        place gate_resistor_p sky130_fd_pr__res_high_po_0p35 5.5 0 l 20
+        place enable_resistor sky130_fd_pr__res_high_po_0p35 -6.98 0 l 20
+
+        # Place the tap network on the right
+        place tap_resistor sky130_fd_pr__res_high_po_0p35 8.1 7.0 l 5
+        place enable_switch sky130_fd_pr__nfet_01v8 8.1 -3.5 w 4 l 0.5 nf 1
+
+        # Place the coupling capacitors
+        # The left one is mirrored, so both top plates face the centre and
+        # both bottom-plate contacts sit on the outer edges. The gap between
+        # them is set by capm.11 (1.34 um from capm to a foreign metal3).
+        place coupling_n sky130_fd_pr__cap_mim_m3_1 -5.6 18.2 w 8 l 8
+        select cell coupling_n
+        sideways
+        select clear
+        place coupling_p sky130_fd_pr__cap_mim_m3_1 5.6 18.2 w 8 l 8
+
+        # Join the gate resistor feet to the gate buses
+        rect metal1 -5.625 -10.9 -1.95 -10.5
+        rect metal1 1.95 -10.9 5.625 -10.5
+
+        # Stack the gates up to the top plates
+        foreach sign {-1 1} {
+            set inner [expr {0.4 * $sign}]
+            set outer [expr {1.6 * $sign}]
+            rect metal1 [expr {2.35 * $sign}] 11.5 [expr {1.0 * $sign}] 12.7
+            rect metal1 $outer 11.5 [expr {1.0 * $sign}] 12.1
+            rect via1 [expr {1.5 * $sign}] 11.6 [expr {1.1 * $sign}] 12.0
+            rect metal2 $outer 11.5 $inner 12.7
+            rect via2 [expr {1.5 * $sign}] 12.2 [expr {1.1 * $sign}] 12.6
+            rect metal3 $outer 11.5 $inner 12.7
+            rect via3 [expr {0.9 * $sign}] 11.6 [expr {0.5 * $sign}] 12.6
+            rect metal4 [expr {1.5 * $sign}] 11.5 $inner 14.8
+        }
+
+        # Draw the bias line above the column
+        rect metal2 -7.23 12.85 8.35 13.35
+        foreach x {-6.98 -5.5 5.5 8.1} {
+            rect metal1 [expr {$x - 0.125}] 11.5 [expr {$x + 0.125}] 13.35
+            terminal_via $x 12.85 13.35
+        }
+
+        # Tie the guard rings to the VSS buses
+        ring_tie -4.845 -4.675 4.5
+        rect metal1 -4.875 4.25 -3.95 4.75
+        rect via1 -4.4 4.35 -4.1 4.65
+        ring_tie 4.675 4.845 4.5
+        rect metal1 3.95 4.25 4.875 4.75
+        rect via1 4.1 4.35 4.4 4.65
+        ring_tie 7.275 7.445 6.2
+        rect metal1 3.95 5.95 7.475 6.45
+        rect via1 4.1 6.05 4.4 6.35
+        ring_tie 7.05 7.22 -3.5
+        rect metal1 3.95 -3.75 7.25 -3.25
+        rect via1 4.1 -3.65 4.4 -3.35
+
+        # Wire the enable switch
+        stripe_via 7.705 -5.2 -1.8
+        rect metal2 7.5 -5.3 7.9 4.4
+        rect metal2 7.5 2.6 8.4 4.4
+        rect metal1 7.9 2.7 8.3 4.3
+        rect via1 7.97 2.8 8.23 4.2
+        stripe_via 8.495 -5.2 -1.8
+
+        # Run EN along the bottom
+        rect metal1 -7.105 -13.6 -6.855 -10.0
+        rect metal1 -7.3 -13.9 8.25 -13.2
+        rect metal1 7.95 -13.6 8.25 -5.7
+
+        # Draw the tank ports and the edge straps to the bottom plates
+        rect metal4 -10.53 -1.5 -10.0 14.5
+        rect metal4 10.0 -1.5 10.53 14.5
+        pin DP metal4 -10.53 -1.5 -1.95 1.5
+        pin DN metal4 1.95 -1.5 10.53 1.5
+
+        # Draw the control ports
+        pin CM metal2 8.3 -14.0 9.3 -1.7
+        rect via1 -7.15 -13.75 -6.85 -13.35
+        pin EN metal2 -7.6 -14.0 -6.4 -13.2
+        pin VSS metal2 -1.0 -14.0 1.0 -11.25
+
+        # Save the cell and its devices
+        save negm_pair
+        writeall force {*}[cellname list children negm_pair]
+        snap $user_snap
+    }
+}
