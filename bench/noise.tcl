@@ -12,82 +12,46 @@ source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 namespace eval noise {
     # Injection plan
+    # The M injections come after those at A1 and lie further apart, because
+    # the pairs' gate bias and the tail node settle over several ns after a
+    # common-mode kick. The ISF at M is also read at half that spacing, and
+    # the change between the two readings is printed.
     variable settleTime 60e-9
     variable spacing 5e-9
+    variable mSpacing 20e-9
     variable charge 2e-15
     variable pulseHalfWidth 2e-12
     variable offset 1e6
     variable phases 8
 
-    # Mode lines and the node that swings against A1 in each mode
-    variable modes {
-        even {outer 1 inner 0 even 1 exp 0 odd 0 pair a2}
-        exp  {outer 0 inner 1 even 0 exp 1 odd 0 pair b1}
-        odd  {outer 1 inner 0 even 0 exp 0 odd 1 pair a2}
-    }
+    # Mode numbers of the decks
+    variable modes {even 0 exp 1 odd 2}
+    variable here [file dirname [file normalize [info script]]]
 }
 
-# Write one deck around the whole circuit at code 8
-proc noise::write_deck {path mode body} {
+# Prepare one deck of a mode from a template in this folder
+proc noise::deck {template folder mode params} {
     variable modes
-    global env
-    set root [pwd]
-    set vdd $env(SIGNOFF_VDD)
-    set lines [dict get $modes $mode]
-    set channel [open $path w]
-    puts $channel "Lowtrio noise estimate, $mode mode"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel ".include $root/spice/lowtrio.spice"
-    puts $channel ".include $root/bench/fixture.spice"
-    puts $channel "x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd"
-    puts $channel "+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio"
-    puts $channel "ven en_drive 0 pwl(0 0 1n $vdd)"
-    puts $channel "ren en_drive en 200"
-    puts $channel "vlow line_low 0 0"
-    puts $channel "vhigh line_high 0 $vdd"
-    puts $channel "rpresc line_low presc_en 200"
-    puts $channel "rcode3 line_high code3 200"
-    foreach code {code2 code1 code0} {
-        puts $channel "r$code line_low $code 200"
-    }
-    puts $channel "vtune_drive tune_drive 0 [expr {$vdd / 2.0}]"
-    puts $channel "rtune tune_drive vtune 500"
-    puts $channel "ctune vtune 0 0.5p"
-    foreach {line port} {outer en_outer inner en_inner even sw_even exp sw_exp odd sw_odd} {
-        set level [expr {[dict get $lines $line] ? "line_high" : "line_low"}]
-        puts $channel "r$line $level $port 200"
-    }
-    puts $channel $body
-    puts $channel ".end"
-    close $channel
+    variable here
+    set path [file join $here $template]
+    return [decks::prepare $path $folder [dict merge [dict create mode [dict get $modes $mode]] $params]]
 }
 
-# Transient body with the injected pulses
-proc noise::transient_body {mode stopTime injections dataFile} {
-    variable modes
+# Injection times and charges as deck parameters, from {time target} pairs
+proc noise::injection_params {plan stopTime injected} {
     variable charge
     variable pulseHalfWidth
-    set pair [dict get $modes $mode pair]
-    set body ""
-    foreach node {a1 m} {
-        set points "0 0"
-        foreach {time target} $injections {
-            if {$target ne $node} {
-                continue
-            }
-            set peak [expr {$charge / $pulseHalfWidth}]
-            append points [format " %.6e 0 %.6e %.6e %.6e 0" \
-                [expr {$time - $pulseHalfWidth}] $time $peak [expr {$time + $pulseHalfWidth}]]
-        }
-        append body "iinject_$node 0 x1.$node pwl($points)\n"
+    set q 0
+    if {$injected} {
+        set q [format %.6e $charge]
     }
-    append body ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save v(x1.a1) v(x1.$pair)\n"
-    append body "tran 1p [format %.4e $stopTime] 0 1p\n"
-    append body "let tank = v(x1.a1) - v(x1.$pair)\n"
-    append body "wrdata $dataFile tank\n.endc\n"
-    return $body
+    set params [dict create t_stop [format %.6e $stopTime] half_width [format %.6e $pulseHalfWidth] q_a1 $q q_m $q]
+    set count [dict create a1 0 m 0]
+    foreach {time target} $plan {
+        dict set params t_${target}_[dict get $count $target] [format %.6e $time]
+        dict incr count $target
+    }
+    return $params
 }
 
 # Mean delay of disturbed crossings against the nearest reference crossings
@@ -111,6 +75,20 @@ proc noise::mean_shift {reference disturbed start stop} {
         error "no crossings between $start and $stop s"
     }
     return [expr {$total / $count}]
+}
+
+# Phase of the disturbed run against the reference just before a time
+proc noise::phase {reference disturbed end frequency} {
+    set shift [noise::mean_shift $reference $disturbed [expr {$end - 3e-9}] [expr {$end - 0.2e-9}]]
+    return [expr {-2.0 * acos(-1.0) * $frequency * $shift}]
+}
+
+# Change from one reading to another in per cent of the first
+proc noise::change_pct {first second} {
+    if {$first == 0.0} {
+        error "no first reading to compare with"
+    }
+    return [expr {100.0 * ($second - $first) / abs($first)}]
 }
 
 # RMS and mean of a list of ISF samples
@@ -177,6 +155,7 @@ proc noise::group_densities {path} {
 proc noise::main {} {
     variable settleTime
     variable spacing
+    variable mSpacing
     variable offset
     variable phases
     variable modes
@@ -187,23 +166,35 @@ proc noise::main {} {
             error "$name is not set"
         }
     }
+    if {[info exists env(SIGNOFF_M_SPACING)] && $env(SIGNOFF_M_SPACING) ne ""} {
+        set mSpacing [decks::seconds $env(SIGNOFF_M_SPACING)]
+    }
     set folder $env(SIGNOFF_DIR)
-    set injectionCount [expr {2 * $phases}]
-    set stopTime [expr {$settleTime + ($injectionCount + 1) * $spacing}]
+    set mStart [expr {$settleTime + $phases * $spacing}]
+    set stopTime [expr {$mStart + $phases * $mSpacing}]
+    puts [format "m_spacing_ns = %.1f" [expr {$mSpacing * 1e9}]]
+    puts [format "t_stop_ns = %.1f" [expr {$stopTime * 1e9}]]
+    flush stdout
 
     # Run the undisturbed references
     puts "noise: reference runs"
+    set dummy {}
+    for {set index 0} {$index < $phases} {incr index} {
+        lappend dummy [expr {$settleTime + $index * $spacing}] a1
+    }
+    for {set index 0} {$index < $phases} {incr index} {
+        lappend dummy [expr {$mStart + $index * $mSpacing}] m
+    }
     set decks {}
     foreach mode [dict keys $modes] {
-        set deck [file join $folder reference_$mode.spice]
-        noise::write_deck $deck $mode [noise::transient_body $mode $stopTime {} reference_$mode.txt]
-        lappend decks $deck
+        lappend decks [noise::deck noise_transient.spice [file join $folder reference_$mode] $mode \
+                           [noise::injection_params $dummy $stopTime 0]]
     }
     decks::run $decks
 
     # Place injections at eight phases of each reference
     foreach mode [dict keys $modes] {
-        set waves [measure::read_waves [file join $folder reference_$mode.txt]]
+        set waves [measure::read_waves [file join $folder reference_$mode noise_transient.txt]]
         set times [dict get $waves time]
         set values [dict get $waves tank]
         set crossings [measure::rising_crossings $times $values]
@@ -211,52 +202,41 @@ proc noise::main {} {
         set reference($mode) $crossings
         set period [expr {1.0 / $frequency($mode)}]
         set injections {}
-        for {set index 0} {$index < $injectionCount} {incr index} {
-            set nominal [expr {$settleTime + $index * $spacing}]
+        for {set index 0} {$index < 2 * $phases} {incr index} {
+            if {$index < $phases} {
+                set nominal [expr {$settleTime + $index * $spacing}]
+                set target a1
+            } else {
+                set nominal [expr {$mStart + ($index - $phases) * $mSpacing}]
+                set target m
+            }
             foreach t $crossings {
                 if {$t >= $nominal} {
                     break
                 }
             }
-            set target [expr {$index < $phases ? "a1" : "m"}]
             lappend injections [expr {$t + ($index % $phases) * $period / $phases}] $target
         }
         set plan($mode) $injections
     }
 
-    # Run the disturbed transients
-    puts "noise: injection runs"
+    # Run .noise at the operating point, referred to A1 at the carrier and M at twice it, then the injections
+    puts "noise: operating-point spectra and injection runs"
     set decks {}
     foreach mode [dict keys $modes] {
-        set deck [file join $folder inject_$mode.spice]
-        noise::write_deck $deck $mode [noise::transient_body $mode $stopTime $plan($mode) inject_$mode.txt]
-        lappend decks $deck
+        lappend decks [noise::deck noise_spectra.spice [file join $folder spectra_$mode] $mode \
+                           [dict create f_carrier [format %.6e $frequency($mode)] f_offset [format %.6e $offset]]]
     }
-    decks::run $decks
-
-    # Run .noise at the operating point, referred to A1 at the carrier and M at twice it
-    puts "noise: operating-point spectra"
-    set decks {}
     foreach mode [dict keys $modes] {
-        foreach node {a1 m} {
-            set carrier [expr {$node eq "a1" ? $frequency($mode) : 2.0 * $frequency($mode)}]
-            set body "iprobe 0 x1.$node dc 0 ac 1\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            foreach {label f} [list offset $offset carrier $carrier] {
-                append body "noise v(x1.$node) iprobe lin 1 [format %.6e $f] [format %.6e $f] 1\n"
-                append body "setplot noise1\nwrdata noise_${mode}_${node}_$label.txt all\ndestroy all\n"
-            }
-            append body ".endc\n"
-            set deck [file join $folder noise_${mode}_$node.spice]
-            noise::write_deck $deck $mode $body
-            lappend decks $deck
-        }
+        lappend decks [noise::deck noise_transient.spice [file join $folder inject_$mode] $mode \
+                           [noise::injection_params $plan($mode) $stopTime 1]]
     }
     decks::run $decks
 
     # Combine sensitivity and noise for each mode
     set worst {}
     foreach mode [dict keys $modes] {
-        set waves [measure::read_waves [file join $folder inject_$mode.txt]]
+        set waves [measure::read_waves [file join $folder inject_$mode noise_transient.txt]]
         set disturbed [measure::rising_crossings [dict get $waves time] [dict get $waves tank]]
         set windowEnds {}
         foreach {time target} $plan($mode) {
@@ -267,23 +247,31 @@ proc noise::main {} {
         # Phase after each injection against the reference
         set phaseAfter {}
         foreach end $windowEnds {
-            set shift [noise::mean_shift $reference($mode) $disturbed [expr {$end - 3e-9}] [expr {$end - 0.2e-9}]]
-            lappend phaseAfter [expr {-2.0 * acos(-1.0) * $frequency($mode) * $shift}]
+            lappend phaseAfter [noise::phase $reference($mode) $disturbed $end $frequency($mode)]
         }
         set sensitivities {}
-        for {set index 0} {$index < $injectionCount} {incr index} {
+        for {set index 0} {$index < 2 * $phases} {incr index} {
             set step [expr {[lindex $phaseAfter [expr {$index + 1}]] - [lindex $phaseAfter $index]}]
             lappend sensitivities [expr {$step / $charge}]
         }
         lassign [noise::isf_terms [lrange $sensitivities 0 [expr {$phases - 1}]]] hRms(a1) hDc(a1)
         lassign [noise::isf_terms [lrange $sensitivities $phases end]] hRms(m) hDc(m)
 
+        # Read the ISF at M again halfway to the next injection
+        set halfway {}
+        for {set index $phases} {$index < 2 * $phases} {incr index} {
+            set time [lindex $windowEnds $index]
+            set middle [noise::phase $reference($mode) $disturbed [expr {$time + $mSpacing / 2.0}] $frequency($mode)]
+            lappend halfway [expr {($middle - [lindex $phaseAfter $index]) / $charge}]
+        }
+        lassign [noise::isf_terms $halfway] hRmsHalf hDcHalf
+
         # Count the tail at M and everything else at A1, so that no source counts twice
         set sources {}
         set shares {}
         foreach node {a1 m} {
-            set white [noise::group_densities [file join $folder noise_${mode}_${node}_carrier.txt]]
-            set flicker [noise::group_densities [file join $folder noise_${mode}_${node}_offset.txt]]
+            set white [noise::group_densities [file join $folder spectra_$mode noise_${node}_carrier.txt]]
+            set flicker [noise::group_densities [file join $folder spectra_$mode noise_${node}_offset.txt]]
             foreach group {tank core tail} {
                 if {($node eq "m") != ($group eq "tail")} {
                     continue
@@ -291,6 +279,10 @@ proc noise::main {} {
                 set source [list $hRms($node) $hDc($node) [dict get $white $group] [dict get $flicker $group]]
                 lappend sources $source
                 lappend shares $group [measure::phase_noise [list $source] $offset]
+                if {$group eq "tail"} {
+                    set tailHalf [measure::phase_noise [list [list $hRmsHalf $hDcHalf \
+                        [dict get $white $group] [dict get $flicker $group]]] $offset]
+                }
             }
         }
         set total [measure::phase_noise $sources $offset]
@@ -300,9 +292,14 @@ proc noise::main {} {
         puts [format "%s_h_dc_a1 = %.4e" $mode $hDc(a1)]
         puts [format "%s_h_rms_m = %.4e" $mode $hRms(m)]
         puts [format "%s_h_dc_m = %.4e" $mode $hDc(m)]
+        puts [format "%s_h_rms_m_half = %.4e" $mode $hRmsHalf]
+        puts [format "%s_h_dc_m_half = %.4e" $mode $hDcHalf]
+        puts [format "%s_h_rms_m_change_pct = %.1f" $mode [noise::change_pct $hRmsHalf $hRms(m)]]
+        puts [format "%s_h_dc_m_change_pct = %.1f" $mode [noise::change_pct $hDcHalf $hDc(m)]]
         foreach {group value} $shares {
             puts [format "%s_pn_%s_dbc = %.2f" $mode $group $value]
         }
+        puts [format "%s_pn_tail_half_dbc = %.2f" $mode $tailHalf]
         puts [format "%s_pn_dbc = %.2f" $mode $total]
     }
     puts [format "pn_worst_dbc = %.2f" [lindex [measure::worst $worst max] 0]]

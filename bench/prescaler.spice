@@ -39,6 +39,14 @@ xen_driver en_input 0 0 vdd vdd presc_en sky130_fd_sc_hd__buf_2
 
 xprescaler outp outn nbias presc_en presc vdd_prescaler 0 prescaler
 
+* Seeded divider noise
+* Both dividers are symmetric and start from a differential current on each
+* master latch, the thermal noise of one 1.2 kohm load over 20 GHz.
+.param noise_step = 25p
+.param divider_sigma = 0.5u
+inoise_divider xprescaler.xdivider.mn xprescaler.xdivider.mp dc 0 trrandom(2 {noise_step} 0 {divider_sigma} 0)
+inoise_radio xradio.mn xradio.mp dc 0 trrandom(2 {noise_step} 0 {divider_sigma} 0)
+
 * A kit cell input and the calibration logic input on PRESC
 xpresc_cell presc 0 0 vdd vdd presc_cell sky130_fd_sc_hd__buf_2
 xpresc_logic presc 0 0 vdd vdd presc_logic sky130_fd_sc_hd__buf_2

@@ -62,4 +62,31 @@ test groups-garbled "a .noise file without its totals fails" -body {
     noise::group_densities $path
 } -returnCodes error -match glob -result "*has no onoise_spectrum"
 
+test phase-late "crossings 1 ps late at 4 GHz lag by 2 pi 4e9 1e-12 rad" -body {
+    set reference {}
+    set disturbed {}
+    for {set index 0} {$index < 80} {incr index} {
+        lappend reference [expr {$index * 250e-12}]
+        lappend disturbed [expr {$index * 250e-12 + 1e-12}]
+    }
+    format %.5f [noise::phase $reference $disturbed 15e-9 4e9]
+} -result -0.02513
+
+test change-sign "a reading that grows or shrinks by a fifth reads +20 or -20%" -body {
+    list [format %.1f [noise::change_pct 10.0 12.0]] [format %.1f [noise::change_pct 10.0 8.0]] \
+        [format %.1f [noise::change_pct -10.0 -12.0]]
+} -result {20.0 -20.0 -20.0}
+
+test change-zero "a zero first reading fails" -body {
+    noise::change_pct 0.0 1.0
+} -returnCodes error -result "no first reading to compare with"
+
+test injection-params "injection times are numbered per node and charged only when injected" -body {
+    set plan {60e-9 a1 65e-9 a1 100e-9 m 120e-9 m}
+    set charged [noise::injection_params $plan 140e-9 1]
+    set reference [noise::injection_params $plan 140e-9 0]
+    list [dict get $charged t_a1_1] [dict get $charged t_m_0] [dict get $charged t_m_1] \
+        [dict get $charged q_m] [dict get $reference q_a1] [dict get $reference t_stop]
+} -result {6.500000e-08 1.000000e-07 1.200000e-07 2.000000e-15 0 1.400000e-07}
+
 cleanupTests

@@ -92,11 +92,11 @@ C {lab_pin.sym} 1360 -130 0 0 {name=l_RM1_P lab=VDD}
 C {lab_pin.sym} 1360 -70 0 0 {name=l_RM1_M lab=mp}
 C {lab_pin.sym} 1340 -100 0 0 {name=l_RM1_B lab=VSS}
 T {1.2 kohm, 0.55 V swing} 1400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1780 -100 0 0 {name=RM2 L=4.08 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1780 -100 0 0 {name=RM2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1780 -130 0 0 {name=l_RM2_P lab=VDD}
 C {lab_pin.sym} 1780 -70 0 0 {name=l_RM2_M lab=mn}
 C {lab_pin.sym} 1760 -100 0 0 {name=l_RM2_B lab=VSS}
-T {2% above RM1, so that a run without mismatch leaves the balanced state} 1820 -120 0 0 0.2 0.2 {}
+T {as RM1} 1820 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MS1 L=0.15 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
