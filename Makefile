@@ -8,7 +8,7 @@ CONFIG := signoff/lowtrio.toml
 
 .PHONY: all netlists core layout plot main test crossings mismatch clean
 
-all: netlists main
+all: netlists layout main
 
 netlists: $(NETLISTS)
 
@@ -32,38 +32,68 @@ layout: build/layout/lowtrio_core.gds build/layout/lowtrio_core.spice
 
 build/layout/lowtrio_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) layout/lowtrio_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 build/layout/lowtrio_core.spice: build/layout/lowtrio_core.gds build/core/lowtrio_core.spice layout/extract.tcl layout/merge.tcl
-	$(MAGIC) layout/extract.tcl </dev/null > build/layout/extract.log 2>&1
+	rm -f build/layout/lowtrio_core.flat.spice $@
+	$(MAGIC) layout/extract.tcl </dev/null > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@test -s build/layout/lowtrio_core.flat.spice || { echo "magic wrote no extraction, see build/layout/extract.log"; exit 1; }
 	tclsh layout/merge.tcl lowtrio_core build/layout/lowtrio_core.flat.spice build/core/lowtrio_core.spice $@
 
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) supply --corner tt
 
 test: netlists
 	tclsh tests/run.tcl
 
 # Crossings and mismatch, outside CI
+CROSSINGS_CONFIG := crossings/lowtrio_crossings.toml
 CROSSINGS := ff_1v62_85 ss_1v62_85 ss_1v62_m20_rc_low ff_1v98_85_rc_high
-CROSSING_BENCHES := bands buffer prescaler settle whole
+CROSSING_BENCHES := buffer prescaler settle whole
+CROSSINGS_AT_ONCE := 3
 
+# Run one bench at one corner into its own folder and log
+# Every sim gets -j 1, because signoff counts a bands run as one core although
+# it starts three ngspice runs. Sample rows are left out with --samples 0,
+# because they belong to tt and would add eight whole runs at every corner.
+CROSSING_RUN = crossing() { \
+    mkdir -p build/crossings/$$2; \
+    echo "crossings: $$1 at $$2 started"; \
+    start=$$(date +%s); \
+    signoff sim $(CROSSINGS_CONFIG) $$1 --corner $$2 --samples 0 -j 1 \
+        --out build/crossings/$$2/$$1 > build/crossings/$$2/$$1.log 2>&1; \
+    status=$$?; \
+    seconds=$$(($$(date +%s) - start)); \
+    echo "wall_s = $$seconds" >> build/crossings/$$2/$$1.log; \
+    rows=$$(grep "^row " build/crossings/$$2/$$1.log); \
+    printf "crossings: %s at %s finished in %s s, exit %s\n%s\n" $$1 $$2 $$seconds $$status "$$rows"; \
+    return $$status; \
+}
+
+# Run bands alone at each corner, then the single-run benches three at a time
 crossings: netlists layout
-	@mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        echo "== $$bench at $$corner"; \
-	        signoff sim crossings/lowtrio_crossings.toml $$bench --corner $$corner \
-	            > build/crossings/$$bench.$$corner.log 2>&1; \
-	        tail -n 4 build/crossings/$$bench.$$corner.log; \
-	    done; \
-	done
+	@$(CROSSING_RUN); failed=0; \
+	for corner in $(CROSSINGS); do crossing bands $$corner || failed=1; done; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done \
+	    | xargs -n 2 -P $(CROSSINGS_AT_ONCE) sh -c '$(CROSSING_RUN); crossing "$$@"' crossing || failed=1; \
+	echo "crossings: logs in build/crossings, exit $$failed"; \
+	exit $$failed
 
+# Run the eight samples and the plain tt run one after another, for the same reason
 mismatch: netlists layout
 	@mkdir -p build/mismatch
-	signoff sim $(CONFIG) bands --corner tt --samples 8 2>&1 | tee build/mismatch/bands.log
+	@echo "mismatch: bands at tt over 8 samples started"; \
+	start=$$(date +%s); \
+	signoff sim $(CONFIG) bands --corner tt --samples 8 -j 1 --out build/mismatch/bands \
+	    > build/mismatch/bands.log 2>&1; \
+	status=$$?; \
+	seconds=$$(($$(date +%s) - start)); \
+	echo "wall_s = $$seconds" >> build/mismatch/bands.log; \
+	echo "mismatch: finished in $$seconds s, exit $$status"; \
+	grep "^bands \|^row " build/mismatch/bands.log; \
+	exit $$status
 
 clean:
 	rm -rf build

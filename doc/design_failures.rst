@@ -28,7 +28,7 @@ FSM unknown after a reset at time zero
    The d_cosim shim sets its inputs at start-up without an edge, so a reset held from time zero left the FSM unknown. The search decks now pulse the reset after time zero.
 
 Divider that never starts without mismatch
-   A perfectly balanced cml_div2 stayed in its metastable state in a run without mismatch and never divided. One master load is drawn 2% longer than its partner, so that the latch pair always leaves the balanced state.
+   A perfectly balanced cml_div2 stayed in its metastable state in a run without mismatch and never divided. One master load was first drawn 2% longer than its partner, which leaves an asymmetry in a cell that may later be drawn beside the core. Both loads are now equal, and the benches start each divider as they start the tank, with a seeded trrandom differential current of 0.5 uA on its master latch, about the thermal noise of one load.
 
 Buffer tail short of its current
    A tail of 96 um, scaled from the 4 um NBIAS diode, gave less than 2.4 mA at its own 0.4 to 0.5 V drain. It is drawn 100 um wide. At ss, 1.62 V, -20 C the tail still has only 0.22 V and the buffer draws 2.25 mA.
@@ -47,3 +47,6 @@ Ports lost in a flattened extraction
 
 Resistor implant missing from a GDS written after DRC
    In a Magic session that had already run drc check, gds write left out the resistor implant layer, and LVS then saw res_generic_po in place of res_high_po_0p35. The layout scripts write the GDS before any DRC is run.
+
+Edges on the noise-sample grid
+   A bands run at a 2.5 ps maximum step stopped with 'Timestep too small' where a code edge ended exactly on the 25 ps grid of the seeded tank noise. Every edge of the bands deck now sits 10 ps off that grid (the sweep starts at 50.01 ns).

@@ -90,3 +90,53 @@ A second reading of the plan found the two cases below. Each was checked with th
      - Blocks the band edge rows
      - A fixed nfet_01v8 capacitor of 175 fF a node, gate on VDD and channel on the tank, in each cap_bank quarter. It moves by -0.6% at ss and -0.5% at ff. The coil keeps its 2.57, 1.98 and 1.48 nH.
      - ``bands`` at every corner
+
+Third review
+------------
+
+The first circuit was reviewed once it had landed, with runs of its own fixture and netlists. Each case below was run again after its fix. Unless a row says otherwise, the figures of the fix come from ``signoff sim`` runs of the benches named, with the drawn core simulated from its merged C-only extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_1v62_m20, VTUNE at VDD/2, code held at 7 and then set to 8, odd mode read 4.4795 GHz 1.5 to 4 ns after the change and 4.5379 GHz after 270 ns. The off bottom plates recharged through pull-ups of W = 0.42 um and L = 0.5 to 2 um, so every code figure of ``bands`` depended on the sweep's history.
+     - Biases every code figure and any model fitted from them
+     - Each pull-up is L = 0.15 um and sized to its bottom plate (W = 0.84, 0.5, 1 and 1.7 um), so every plate recharges with about the same time constant. On the schematic with the fixed capacitor still in, the ``codes`` bench gave 5.8, 10.8 and 5.1 ns to 0.1% at tt, ss_1v62_m20 and ff_1v98_85, against 26.0, 46.5 and 16.3 ns for 7 to 8 before the fix. On the drawn core it gives 10.0 ns at ss_1v62_m20. The worst change is even mode from code 15 to 0, where the tank's common mode still moves after the plates have settled. The bank quarter's parallel resistance at code 0 and 4.5 GHz falls from 7.0 to 2.3 kohm at tt, which costs 0.6 to 2.8% of swing at code 8. ``bands`` steps its codes in Gray order, one bit at a time, and holds each for 10 ns. At ss_1v62_m20 it reads odd code 8 at 4.5186 GHz and even code 8 at 3.3568 GHz, against 4.5186 and 3.3574 GHz from ``codes``, which holds each code for 50 ns. A calibration FSM must wait longer than ``code_settling`` before each count.
+     - ``code_settling`` (own row, at most 15 ns) at every corner
+   * - T2
+     - At ff_1v98_85, odd mode, code 0, VTUNE at VDD - 0.2 V, the frequency read 5.3146, 5.3545, 5.3611 and 5.3631 GHz at a maximum step of 10, 5, 2.5 and 1.25 ps, so ``bands`` at 5 ps read about 0.17% low at the top of the range and ``search`` at 10 ps about 0.9% low.
+     - Biases every frequency figure by a stated amount
+     - ``bands`` takes its maximum step as a deck parameter and was run at 5 and 2.5 ps on the same circuit at ff_1v98_85. The 5 ps figures read low by 0.122% (f_max), 0.045% (f_min), 0.05 to 0.105% (the code-8 prints) and 0.117% (odd code 0 at VDD/2), and the overlaps moved by less than 0.005 points. Extrapolated to a zero step, f_max reads about 0.16% low, ten times less than its margin, so 5 ps stays. The tt pair was not run on one circuit, so no tt bias is stated. ``search`` keeps 10 ps, because its decisions tolerate one edge in a count.
+     - The ``max_step`` parameter of ``bands`` (``--at max_step=2.5p``), run outside CI
+   * - T3
+     - 30 fF more on each tank node lowered the overlaps at ff_1v98_85 to 2.38% and 3.05%. For the 4.99 GHz channel to calibrate within 1%, odd mode at code 0 and VDD/2 must reach 4.94 GHz at ss_1v62_m20, and even mode at code 15 and VDD/2 must reach down to 3.434 GHz at ff_1v98_85. The first extraction of the drawn core then put 158 to 162 fF of wiring on each tank node, and odd mode at code 0 fell from 5.339 to 4.706 GHz in the core bench at tt.
+     - Blocks the band edge, overlap and calibration rows
+     - The 175 fF fixed nfet capacitor of each bank quarter was removed, because the drawn wiring takes its place, and every coil inductance was raised by 2% (the centre loop by a further 2%) to centre the bands on the drawn core. The half-circuit inductances are now 2.62, 2.06 and 1.51 nH.
+     - ``reach_top_channel`` and ``reach_bottom_channel`` (own rows) and the band rows at every corner, on the extracted core
+   * - T4
+     - The injections at M were 5 ns apart, while the pairs' gate bias (about 21 kohm and 133 fF) and the tail node take several ns to settle after a common-mode kick, and the ISF at M moved fivefold with the settling time.
+     - Makes the tail's share of the estimate uncertain
+     - The M injections now follow those at A1 at a spacing set by a deck parameter (20 ns by default), and the bench prints ``m_spacing_ns`` and the change of the ISF at M between two readings. Not repaired: at tt, h_dc at M still moved by +140%, -79% and +148% (even, expansion, odd) from 10 to 20 ns, and h_rms by +270%, +53% and +67% from 20 to 40 ns. pn_worst was -118.27 dBc/Hz at 20 ns and -108.92 at 40 ns, both within the -102 limit. Two runs that differed by one injection time of 10 fs gave phase traces that parted by 0.1 to 0.8 mrad after 80 ns, as much as the 0.3 mrad step of a 2 fC injection, so the floor is numerical and not a settling time.
+     - ``noise`` prints ``m_spacing_ns`` and the change, and ``signoff/pending`` lists the finding
+   * - T5
+     - One master load of ``cml_div2`` was drawn 2% long only so that a run without mismatch left the balanced state.
+     - Leaves an asymmetry in a cell that will be drawn with the core
+     - Both loads are equal. The benches start each divider with a seeded trrandom differential current of 0.5 uA on its master latch, about the thermal noise of one load. The prescaler bench divides by 32.000 at 5.6 and 3.2 GHz at tt, ss_1v62_m20 and ff_1v98_85, and ``whole`` at tt divides in all three modes (31.984 to 32.005) and in all eight mismatch samples.
+     - ``prescaler_top_ratio``, ``whole_modes`` and ``whole_modes_mismatch``
+   * - T6
+     - ``noise.tcl`` and ``search.tcl`` wrote their decks line by line, and ``search.tcl`` kept a second ngspice runner beside ``decks::run``.
+     - Two runners and decks hidden in code
+     - The noise decks are ``noise_transient.spice`` and ``noise_spectra.spice`` around ``noise_circuit.spice``, and the search deck is ``search.spice``, all prepared by ``decks::prepare``. ``decks::run`` streams each run into its log, prints its wall time and runs at most three ngspice processes a bench. ``search`` at tt gave no wrong mode.
+     - ``search_tt`` and ``phase_noise``
+   * - T7
+     - ``bands`` held each VTUNE point for 4 ns, while the varactor gate settles with a time constant of about 6 to 14 ns after a VTUNE step, so each point was read before the kick had gone.
+     - Understates the tuning range and gain
+     - VTUNE is the outer loop of ``bands``. Each level is held for 40 ns, about three of the slowest varactor time constants, and the sixteen codes are stepped inside it. A held run (``--at held=1``, from ``bands_held.spice``) holds code and VTUNE from time zero at 14 points, among them code 0 just after the 0.7 V tune step and code 8 just after the 0.3 V steps, and agrees with ``bands`` within 0.066% at tt. A ``bands`` run now takes 320 s at tt alone against 151 s, because its 50 reads of 12 ns fill 600 ns of the 760 ns run.
+     - ``fine_covers_step`` and the held run outside CI

@@ -1,6 +1,9 @@
 # Capacitor bank quarter layout
 
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
+
 namespace eval ::cap_bank_layout {
+    namespace import ::leaf::*
     # Device row centre and the bars around it
     variable row_y 13.5
     variable drain_bar {16.95 17.75}
@@ -12,33 +15,7 @@ namespace eval ::cap_bank_layout {
     variable lines {VSS 0.0 VDD 1.5 B0 3.0 B1 4.5 B2 6.0 B3 7.5}
 }
 
-proc ::cap_bank_layout::um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc ::cap_bank_layout::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc ::cap_bank_layout::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Place a generated device with its own origin at (x, y)
-proc ::cap_bank_layout::place {instance device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $instance {*}$args
-    set definition [instance list celldef $instance]
-    lassign [cellname property $definition FIXED_BBOX] llx lly
-    select cell $instance
-    lassign [box values] left bottom
-    move to [expr {$left + [um $x] + $llx}] [expr {$bottom + [um $y] + $lly}]
-    select clear
-}
+interp alias {} ::cap_bank_layout::place {} ::leaf::place_at_origin
 
 # Lower edge of a control line
 proc ::cap_bank_layout::line_y {name} {
@@ -138,6 +115,7 @@ proc ::cap_bank_layout::pfet {instance x w gate_net} {
 
 proc draw_cap_bank {} {
     namespace eval ::cap_bank_layout {
+        ::leaf::frame 0.0 0.0
         snap internal
         cellname create cap_bank
         load cap_bank

@@ -424,7 +424,14 @@ proc core_layout::draw {} {
     gds write lowtrio_core
 }
 
-file mkdir build/layout
-cd build/layout
-core_layout::draw
+# Draw in the build folder, and exit with a failure status on any error,
+# because Magic reports a Tcl error in a script and still exits 0
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    core_layout::draw
+} message]} {
+    puts stderr "lowtrio_core: $message"
+    exit 1
+}
 quit -noprompt

@@ -1,52 +1,16 @@
 # Mode switch layout
 
-namespace eval ::mode_switch_layout {}
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
 
-# Shift from the switch centre to the lower-left corner
-set ::mode_switch_layout::shift_x 3.325
-set ::mode_switch_layout::shift_y 29.41
-
-# Convert microns to internal units
-proc ::mode_switch_layout::um {value} {
-    return [expr {round($value * 200)}]
+namespace eval ::mode_switch_layout {
+    namespace import ::leaf::*
 }
-
-proc ::mode_switch_layout::ux {x} {
-    variable shift_x
-    return [um [expr {$x + $shift_x}]]
-}
-
-proc ::mode_switch_layout::uy {y} {
-    variable shift_y
-    return [um [expr {$y + $shift_y}]]
-}
-
-# Paint one rectangle
-proc ::mode_switch_layout::rect {layer x1 y1 x2 y2} {
-    box values [ux [expr {min($x1, $x2)}]] [uy [expr {min($y1, $y2)}]] \
-        [ux [expr {max($x1, $x2)}]] [uy [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Paint and label one port
-proc ::mode_switch_layout::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Place a generated device with its centre at (x, y)
-proc ::mode_switch_layout::place {instance device x y args} {
-    box values [ux $x] [uy $y] [ux $x] [uy $y]
-    magic::gencell sky130::$device $instance {*}$args
-    select cell $instance
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {[ux $x] - ($x2 - $x1) / 2}] [expr {[uy $y] - ($y2 - $y1) / 2}]
-    select clear
-}
+interp alias {} ::mode_switch_layout::place {} ::leaf::place_centred
 
 proc draw_mode_switch {} {
     namespace eval ::mode_switch_layout {
+        # Drawn about the switch centre, shifted so the lower-left corner lands on (0,0)
+        ::leaf::frame 3.325 29.41
         set user_snap [snap]
         snap internal
         cellname create mode_switch

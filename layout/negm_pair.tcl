@@ -1,49 +1,11 @@
 # Negative-gm pair layout
 
-namespace eval ::negm_pair_layout {}
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
 
-# Shift from the column centre to the lower-left corner
-set ::negm_pair_layout::shift_x 10.53
-set ::negm_pair_layout::shift_y 14.0
-
-# Convert microns to internal units
-proc ::negm_pair_layout::um {value} {
-    return [expr {round($value * 200)}]
+namespace eval ::negm_pair_layout {
+    namespace import ::leaf::*
 }
-
-proc ::negm_pair_layout::ux {x} {
-    variable shift_x
-    return [um [expr {$x + $shift_x}]]
-}
-
-proc ::negm_pair_layout::uy {y} {
-    variable shift_y
-    return [um [expr {$y + $shift_y}]]
-}
-
-# Paint one rectangle
-proc ::negm_pair_layout::rect {layer x1 y1 x2 y2} {
-    box values [ux [expr {min($x1, $x2)}]] [uy [expr {min($y1, $y2)}]] \
-        [ux [expr {max($x1, $x2)}]] [uy [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Paint and label one port
-proc ::negm_pair_layout::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Place a generated device with its centre at (x, y)
-proc ::negm_pair_layout::place {instance device x y args} {
-    box values [ux $x] [uy $y] [ux $x] [uy $y]
-    magic::gencell sky130::$device $instance {*}$args
-    select cell $instance
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {[ux $x] - ($x2 - $x1) / 2}] [expr {[uy $y] - ($y2 - $y1) / 2}]
-    select clear
-}
+interp alias {} ::negm_pair_layout::place {} ::leaf::place_centred
 
 # Drop via1 on an S/D stripe, widening its metal1
 proc ::negm_pair_layout::stripe_via {x y1 y2} {
@@ -92,6 +54,8 @@ proc ::negm_pair_layout::ring_tie {x1 x2 y} {
 
 proc draw_negm_pair {} {
     namespace eval ::negm_pair_layout {
+        # Drawn about the column centre, shifted so the lower-left corner lands on (0,0)
+        ::leaf::frame 10.53 14.0
         set user_snap [snap]
         snap internal
         cellname create negm_pair

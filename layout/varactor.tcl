@@ -1,6 +1,9 @@
 # Varactor layout
 
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
+
 namespace eval ::varactor_layout {
+    namespace import ::leaf::*
     # Control lines at the bottom, lower edge of each 1 um line
     variable lines {VSS 0.0 VDD 1.5 VTUNE 3.0}
     # Local tracks above them
@@ -11,35 +14,7 @@ namespace eval ::varactor_layout {
     variable row_y 9.6
 }
 
-proc ::varactor_layout::um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc ::varactor_layout::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc ::varactor_layout::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Place a generated device with its own origin at (x, y), return its fixed box in um
-proc ::varactor_layout::place {instance device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $instance {*}$args
-    set definition [instance list celldef $instance]
-    set fixed [cellname property $definition FIXED_BBOX]
-    lassign $fixed llx lly
-    select cell $instance
-    lassign [box values] left bottom
-    move to [expr {$left + [um $x] + $llx}] [expr {$bottom + [um $y] + $lly}]
-    select clear
-    return [lmap value $fixed {expr {$value / 200.0}}]
-}
+interp alias {} ::varactor_layout::place {} ::leaf::place_at_origin
 
 # Lower edge of a line or a track
 proc ::varactor_layout::level {net} {
@@ -133,6 +108,7 @@ proc ::varactor_layout::nfet {instance x w l nf} {
 
 proc draw_varactor {} {
     namespace eval ::varactor_layout {
+        ::leaf::frame 0.0 0.0
         snap internal
         cellname create varactor
         load varactor

@@ -17,11 +17,19 @@ Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -20
 
 | Band | Mode | Switches on | Pairs on | Half-circuit L |
 |---|---|---|---|---|
-| low | even | SW_EVEN (A1-B2, A2-B1) | outer, EN_OUTER | 2.57 nH |
-| middle | expansion | SW_EXP (A1-A2, B1-B2) | inner, EN_INNER | 1.98 nH |
-| high | odd | SW_ODD (A1-B1, A2-B2) | outer, EN_OUTER | 1.48 nH |
+| low | even | SW_EVEN (A1-B2, A2-B1) | outer, EN_OUTER | 2.62 nH |
+| middle | expansion | SW_EXP (A1-A2, B1-B2) | inner, EN_INNER | 2.06 nH |
+| high | odd | SW_ODD (A1-B1, A2-B2) | outer, EN_OUTER | 1.51 nH |
 
-CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners.
+CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners. After a code change the frequency settles to 0.1% within the time that the row code_settling states (at most 15 ns), so a calibration FSM must wait longer than that before it counts.
+
+## Layout
+
+The oscillator core (`lowtrio_core`: four negm pairs, six mode switches, four bank quarters and four varactors) is drawn in Magic by `layout/lowtrio_core.tcl` from the kit's own device generators. Each leaf cell has its own drawing script in `layout/`. The core has four-fold rotational symmetry about M, and each tank node owns one quadrant with its bank quarter and varactor. A pair and its mode switch sit between each two neighbouring nodes, and the two even-mode switches sit in the centre. Each pair is common-centroid, with its two devices split into halves stacked DP, DN, DN, DP. The bank quarters are one cell, with a dummy MIM unit at the end of the array. Each tank node leaves on two metal5 bars that meet at its corner of the centre square and are labelled at their outer ends, toward the coil, which is not drawn. The control and supply nets run on a metal3 ring, one loop a net, where they are labelled.
+
+![Drawn core](doc/lowtrio_core.png)
+
+The picture is drawn by `make plot` (`layout/plot.tcl`, which needs ImageMagick) from the GDS that `make layout` writes. The benches simulate the core from its C-only extraction, which `layout/extract.tcl` writes and `layout/merge.tcl` reduces to one device for each schematic device (144), by merging the fingers of each transistor. Transistors keep the name of their block (x1.xcore.xpair_a_0), so the noise estimate can still group them.
 
 ## Ports
 
@@ -46,19 +54,24 @@ Control inputs are CMOS levels from the calibration logic.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | hand-written levels above them: `coil.spice`, `lowtrio_core.spice`, `prescaler.spice`, `lowtrio.spice` |
+| `layout/` | Magic Tcl drawing of the core and its leaf cells, the extraction and its finger merge, the layout picture |
 | `rtl/` | `cal_fsm.sv`, the calibration FSM (mode search) |
 | `bench/` | ngspice benches and their Tcl measurements |
-| `signoff/` | sign-off configuration, the locked limits and the open items in `signoff/pending` |
+| `signoff/` | sign-off configurations (`lowtrio.toml` for the whole circuit, `lowtrio_core.toml` for the drawn core), the locked limits and the open items in `signoff/pending` |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | tests of the measurements and the Icarus test of the mode search |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossing and mismatch records, layout picture |
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and its Icarus `d_cosim` bridge, Icarus Verilog, Tcl with tcllib, and `signoff`, the project's sign-off tool.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and its Icarus `d_cosim` bridge, Icarus Verilog, Magic, Netgen and KLayout, Tcl with tcllib, and `signoff`, the project's sign-off tool.
 
-    make            # netlists, then the whole circuit at tt in each mode: frequency, swing, supply current
+    make            # netlists, the drawn core and its extraction, then the whole circuit at tt in each mode
     make test       # measurement tests and the mode-search test, ends with 'N passed, N failed'
-    signoff run signoff/lowtrio.toml
+    signoff run signoff/lowtrio_core.toml   # the drawn core: DRC, LVS, extraction and core_modes
+    signoff run signoff/lowtrio.toml        # the whole circuit on the extracted core
+    make crossings  # the shortest benches at the crossing corners, outside CI
+    make mismatch   # bands over eight fixed-seed mismatch samples at tt, outside CI
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
