@@ -236,7 +236,7 @@ proc merge::series {devices capacitors keep} {
 # Instance of the layout that a device's first inner net belongs to
 #
 # Hierarchical net names carry the instance (xpair_a/...), so a merged
-# transistor keeps the name of the block that holds it, as in x1.xcore.xpair_a_3.
+# device keeps the name of the block that holds it, as in x1.xcore.xxpair_a_3.
 proc merge::owner {nets} {
     foreach net $nets {
         if {[regexp {^([^/]+)/} $net -> instance]} {
@@ -269,7 +269,7 @@ proc merge::write {path name ports order groups devices capacitors} {
         dict for {key value} $parameters {
             lappend words $key=$value
         }
-        puts $channel "X$count [join $nodes] $model [join $words]"
+        puts $channel "X[merge::owner $nodes]$count [join $nodes] $model [join $words]"
         incr count
     }
     set index 0
