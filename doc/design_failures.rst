@@ -50,3 +50,6 @@ Resistor implant missing from a GDS written after DRC
 
 Edges on the noise-sample grid
    A bands run at a 2.5 ps maximum step stopped with 'Timestep too small' where a code edge ended exactly on the 25 ps grid of the seeded tank noise. Every edge of the bands deck now sits 10 ps off that grid (the sweep starts at 50.01 ns).
+
+Converter starved at a high input common mode
+   At ss, 1.62 V, -20 C with the low resistor and capacitor corner, the CML divider's output sat at 1.39 V with 0.43 V of swing, and cml_to_cmos never toggled. Its diode-connected PMOS loads held node x at 0.35 V, which left the NMOS pair 0.19 V of drain-source voltage, in triode, so node a never crossed the threshold of the second stage. The loads are now 8 um wide, the tail is 0.3 um long to keep the current near its old value, and the second-stage PMOS is 2.6 um wide to bring the duty cycle back near 50%. The prescaler bench divides by 32.000 at the three sign-off corners and the four crossings.

@@ -29,7 +29,7 @@ C {lab_pin.sym} 500 -300 0 0 {name=l_M2_G lab=INN}
 C {lab_pin.sym} 540 -270 0 1 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 540 -300 0 1 {name=l_M2_B lab=VSS}
 T {as M1} 560 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -300 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 -300 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -37,8 +37,8 @@ C {lab_pin.sym} 960 -330 0 1 {name=l_M3_S lab=VDD}
 C {lab_pin.sym} 920 -300 0 0 {name=l_M3_G lab=x}
 C {lab_pin.sym} 960 -270 0 1 {name=l_M3_D lab=x}
 C {lab_pin.sym} 960 -300 0 1 {name=l_M3_B lab=VDD}
-T {twice the pair, centres node a} 980 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -300 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1
+T {wide, lifts x off the pair's tail at a high input common mode} 980 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -300 0 0 {name=M4 L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1340 -300 0 0 {name=l_M4_G lab=x}
 C {lab_pin.sym} 1380 -270 0 1 {name=l_M4_D lab=a}
 C {lab_pin.sym} 1380 -300 0 1 {name=l_M4_B lab=VDD}
 T {as M3} 1400 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 120 -130 0 1 {name=l_M5_D lab=tail}
 C {lab_pin.sym} 80 -100 0 0 {name=l_M5_G lab=EN}
 C {lab_pin.sym} 120 -70 0 1 {name=l_M5_S lab=VSS}
 C {lab_pin.sym} 120 -100 0 1 {name=l_M5_B lab=VSS}
-T {0.3 to 0.9 mA over the corners} 140 -120 0 0 0.2 0.2 {}
+T {long, limits the current that the wide loads draw} 140 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -100 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +74,7 @@ C {lab_pin.sym} 920 -100 0 0 {name=l_M7_G lab=EN}
 C {lab_pin.sym} 960 -70 0 1 {name=l_M7_D lab=x}
 C {lab_pin.sym} 960 -100 0 1 {name=l_M7_B lab=VDD}
 T {minimum, holds x high when disabled} 980 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -100 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -100 0 0 {name=M8 L=0.15 W=2.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1380 -130 0 1 {name=l_M8_S lab=VDD}
 C {lab_pin.sym} 1340 -100 0 0 {name=l_M8_G lab=a}
 C {lab_pin.sym} 1380 -70 0 1 {name=l_M8_D lab=b}
 C {lab_pin.sym} 1380 -100 0 1 {name=l_M8_B lab=VDD}
-T {weak against M10 and M11 for a 50% duty cycle} 1400 -120 0 0 0.2 0.2 {}
+T {near 50% duty cycle against M10 and M11, 3 um stops the first TSPC stage at ss} 1400 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
