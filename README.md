@@ -77,62 +77,64 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-Every figure below comes from the schematic netlists of the leaf cells with estimated wire loads, simulated by `signoff run signoff/lowtrio.toml` in the CI run of `.ci/run` on a clean clone (2026-12-22). No layout is drawn yet, so no figure is from an extracted layout, and no figure comes from a model. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The figures below come from the CI run of `.ci/run` on a clean clone of this step's last commit (2026-12-23), which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. No figure comes from a model. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
-| band_low_edge | bands.f_min_ghz | 3.324 GHz | ff_1v98_85 | at most 3.40 | schematic | CI run |
-| band_high_edge | bands.f_max_ghz | 5.207 GHz | ss_1v62_m20 | at least 4.99 | schematic | CI run |
-| overlap_low_mid | bands.overlap_low_mid_pct | 2.85% | ff_1v98_85 | at least 2 | schematic | CI run |
-| overlap_mid_high | bands.overlap_mid_high_pct | 3.73% | ff_1v98_85 | at least 2 | schematic | CI run |
-| fine_covers_step | bands.fine_over_step | 1.08 | ss_1v62_m20 | at least 1 | schematic | CI run |
-| swing | bands.swing_min_vpp | 0.964 Vpp | ff_1v98_85 | at least 0.6 | schematic | CI run |
-| phase_noise (estimate) | noise.pn_worst_dbc | -118.4 dBc/Hz | ff_1v98_85 | at most -102 | schematic | CI run |
-| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -118.4 dBc/Hz | ff_1v98_85 | at most -108, stretch | schematic | CI run |
-| supply_current | supply.idd_max_ma | 6.52 mA | tt | at most 8 | schematic | CI run |
-| settling | settle.t90_max_ns | 14.0 ns | tt | at most 50 | schematic | CI run |
-| search_tt | search.wrong_modes | 0 | tt | at most 0 | schematic | CI run |
-| whole_modes | whole.modes_dividing | 3 | every corner | at least 3 | schematic | CI run |
-| whole_modes_mismatch | whole.modes_dividing | 3 in each of 8 samples | tt | at least 3 | schematic | CI run |
-| buffer_top_swing (own row) | buffer.swing_5g4_vpp | 0.724 Vpp | ff_1v98_85 | at least 0.6 | schematic | CI run |
+| band_low_edge | bands.f_min_ghz | 3.351 GHz | ff_1v98_85 | at most 3.40 | extracted | CI run |
+| band_high_edge | bands.f_max_ghz | 5.106 GHz | ss_1v62_m20 | at least 4.99 | extracted | CI run |
+| overlap_low_mid | bands.overlap_low_mid_pct | 2.49% | ff_1v98_85 | at least 2 | extracted | CI run |
+| overlap_mid_high | bands.overlap_mid_high_pct | 2.40% | ff_1v98_85 | at least 2 | extracted | CI run |
+| fine_covers_step | bands.fine_over_step | 1.63 | ss_1v62_m20 | at least 1 | extracted | CI run |
+| swing | bands.swing_min_vpp | 0.978 Vpp | ff_1v98_85 | at least 0.6 | extracted | CI run |
+| reach_top_channel (own row) | bands.odd_code0_mid_ghz | 5.037 GHz | ss_1v62_m20 | at least 4.94 | extracted | CI run |
+| reach_bottom_channel (own row) | bands.even_code15_mid_ghz | 3.384 GHz | ff_1v98_85 | at most 3.434 | extracted | CI run |
+| code_settling (own row) | codes.settle_ns | 9.99 ns | ss_1v62_m20 | at most 15 | extracted | CI run |
+| phase_noise (estimate) | noise.pn_worst_dbc | -114.65 dBc/Hz | tt | at most -102 | extracted | CI run |
+| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -114.65 dBc/Hz | tt | at most -108, stretch | extracted | CI run |
+| supply_current | supply.idd_max_ma | 6.52 mA | tt | at most 8 | extracted | CI run |
+| settling | settle.t90_max_ns | 14.0 ns | ss_1v62_m20 | at most 50 | extracted | CI run |
+| search_tt | search.wrong_modes | 0 | tt | at most 0 | extracted | CI run |
+| whole_modes | whole.modes_dividing | 3 | every corner | at least 3 | extracted | CI run |
+| whole_modes_mismatch | whole.modes_dividing | 3 in each of 8 samples | tt | at least 3 | extracted | CI run |
+| buffer_top_swing (own row) | buffer.swing_5g4_vpp | 0.723 Vpp | ff_1v98_85 | at least 0.6 | schematic | CI run |
 | prescaler_top_ratio (own row) | prescaler.ratio_5g6 | 32.000 | every corner | 31.84 to 32.16 | schematic | CI run |
+| core_modes (lowtrio_core.toml) | core.modes_oscillating | 3 | every corner | at least 3 | extracted | CI run |
+| core_area (stretch) | lowtrio_core.area_um2 | 67,392 um2 | | reported | extracted | CI run |
 | calibration, model_agreement, search_model | model | not built | | | | pending |
 | fsm_bench, fsm_reset, fsm_setup_slack, fsm_hold_slack, fsm_routed | fsm, flow | not built | | | | pending |
 
-The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.2 V:
+The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.2 V (extracted):
 
 | Corner | Low (even), GHz | Middle (expansion), GHz | High (odd), GHz |
 |---|---|---|---|
-| tt | 3.201 to 3.899 | 3.693 to 4.531 | 4.274 to 5.248 |
-| ss_1v62_m20 | 3.109 to 3.887 | 3.566 to 4.508 | 4.122 to 5.207 |
-| ff_1v98_85 | 3.324 to 3.954 | 3.845 to 4.619 | 4.453 to 5.354 |
+| tt | 3.209 to 3.852 | 3.693 to 4.488 | 4.310 to 5.238 |
+| ss_1v62_m20 | 3.084 to 3.762 | 3.538 to 4.377 | 4.125 to 5.106 |
+| ff_1v98_85 | 3.351 to 3.960 | 3.864 to 4.618 | 4.510 to 5.389 |
 
-At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V gives 4.584, 4.633 and 4.686 GHz, so the varactor tunes both ways from the calibration point.
+At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V gives 4.638, 4.684 and 4.732 GHz, so the varactor tunes both ways from the calibration point. Every frequency is read at a maximum time step of 5 ps. A run at 2.5 ps on the same circuit at ff_1v98_85 read f_max 0.122% higher, f_min 0.045% higher and the code-8 frequencies 0.05 to 0.105% higher, and moved each overlap by less than 0.005 points, so the 5 ps figures read low by about that much.
 
-The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. The tank's own losses dominate in every mode at every corner (-118.9 to -127.2 dBc/Hz). The core's share lies 7 to 17 dB below the tank's, and the tail's 5 to 26 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M moved by up to five times when the settling time before the injections was changed, and the tail's share at ss moved by 3.5 dB when only the benches' seeded tank noise was resized.
+The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It passes DRC in KLayout and in Magic and matches its schematic in LVS, and its merged extraction holds 144 devices and 413 capacitances. signoff puts 2,826 fF of wiring on the whole core (`lowtrio_core.wiring_fF`), and the core bench finds 151.5 to 157.8 fF on the four tank nodes. That is well above the 70 fF a node that the plan allowed, because the 175 fF fixed capacitor of each bank quarter was removed and the drawn wiring now takes its place (see the design review, T3). The two calibration-reach rows above, which set that budget, are met. The planted missing via is caught by LVS.
 
-Rows that need the real-number model, the rest of the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the drawn core and the planted faults that come with those parts.
+The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In CI the worst band centre is odd mode at tt (-114.65 dBc/Hz), where the tail's share (-115.9 dBc/Hz) exceeds the tank's (-120.8). Everywhere else the tank's own losses dominate (-118.4 to -126.4 dBc/Hz), the core's share lies 7 to 13 dB below the tank's, and the tail's lies 0.3 to 22 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`).
+
+The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join.
+
+Rows that need the real-number model, the rest of the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the planted faults that come with those parts and the datasheet.
 
 ### Bench wall times in the CI run
 
-Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone. Run alone with `signoff sim` at tt, the bands bench took 3.0 minutes and the search 3 minutes, within their budgets of 5 and 12 minutes. Inside the CI run the bands bench took about 8 minutes a corner, which misses its 5-minute budget. The whole `.ci/run`, tests included, took 25 minutes.
+Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone. Run alone at tt, `bands` took 320 s and `noise` about 14 minutes. The bands bench now holds every code for 10 ns and every tune level for 40 ns before it reads, which doubles its run, and the extracted core adds about half again. Inside the CI run `bands` took about 18 minutes a corner and `noise` 37, and the `signoff run` of `lowtrio.toml` spent 41 minutes on its benches. The whole `.ci/run` took 44 minutes, of which `signoff/lowtrio_core.toml` took about one, so it misses the 30-minute aim for those two reasons.
 
 | Bench | Run | Wall time (s) |
 |---|---|---|
-| bands | tt | 482 |
-| bands | ss_1v62_m20 | 479 |
-| bands | ff_1v98_85 | 495 |
-| noise | tt | 1072 |
-| noise | ss_1v62_m20 | 1045 |
-| noise | ff_1v98_85 | 1060 |
-| settle | tt | 664 |
-| settle | ss_1v62_m20 | 608 |
-| settle | ff_1v98_85 | 543 |
-| supply | tt | 291 |
-| search | tt | 376 |
-| whole | tt | 437 |
-| whole | ss_1v62_m20 | 411 |
-| whole | ff_1v98_85 | 290 |
-| whole | tt, each of 8 samples | 218 to 286 |
-| buffer | each corner | 13 |
-| prescaler | each corner | 107 to 117 |
+| bands | each corner | 1102 to 1108 |
+| noise | each corner | 2203 to 2224 |
+| codes | each corner | 163 to 164 |
+| settle | tt, ss_1v62_m20, ff_1v98_85 | 795, 860, 816 |
+| supply | tt | 331 |
+| search | tt | 581 |
+| whole | tt, ss_1v62_m20, ff_1v98_85 | 590, 592, 551 |
+| whole | tt, each of 8 samples | 226 to 458 |
+| buffer | each corner | 16 to 23 |
+| prescaler | each corner | 115 to 121 |
