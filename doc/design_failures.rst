@@ -46,7 +46,7 @@ Ports lost in a flattened extraction
    Extracting a copy of the core flattened with Magic's flatten -nolabels gave a netlist with no ports, because the top cell's port labels did not survive the copy. The core is now extracted hierarchically and written flat by ext2spice, which keeps the ports and names each inner net after its instance (xpair_a/...).
 
 Resistor implant missing from a GDS written after DRC
-   In a Magic session that had already run drc check, gds write left out the resistor implant layer, and LVS then saw res_generic_po in place of res_high_po_0p35. The layout scripts write the GDS before any DRC is run.
+   In a Magic run that had already done a drc check, gds write left out the resistor implant layer, and LVS then saw res_generic_po in place of res_high_po_0p35. The layout scripts write the GDS before any DRC is run.
 
 Edges on the noise-sample grid
    A bands run at a 2.5 ps maximum step stopped with 'Timestep too small' where a code edge ended exactly on the 25 ps grid of the seeded tank noise. Every edge of the bands deck now sits 10 ps off that grid (the sweep starts at 50.01 ns).
