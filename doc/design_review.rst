@@ -108,7 +108,7 @@ The first circuit was reviewed once it had landed, with runs of its own fixture 
    * - T1
      - At ss_1v62_m20, VTUNE at VDD/2, code held at 7 and then set to 8, odd mode read 4.4795 GHz 1.5 to 4 ns after the change and 4.5379 GHz after 270 ns. The off bottom plates recharged through pull-ups of W = 0.42 um and L = 0.5 to 2 um, so every code figure of ``bands`` depended on the sweep's history.
      - Biases every code figure and any model fitted from them
-     - Each pull-up is L = 0.15 um and sized to its bottom plate (W = 0.84, 0.5, 1 and 1.7 um), so every plate recharges with about the same time constant. On the schematic with the fixed capacitor still in, the ``codes`` bench gave 5.8, 10.8 and 5.1 ns to 0.1% at tt, ss_1v62_m20 and ff_1v98_85, against 26.0, 46.5 and 16.3 ns for 7 to 8 before the fix. On the drawn core it gives 10.0 ns at ss_1v62_m20. The worst change is even mode from code 15 to 0, where the tank's common mode still moves after the plates have settled. The bank quarter's parallel resistance at code 0 and 4.5 GHz falls from 7.0 to 2.3 kohm at tt, which costs 0.6 to 2.8% of swing at code 8. ``bands`` steps its codes in Gray order, one bit at a time, and holds each for 10 ns. At ss_1v62_m20 it reads odd code 8 at 4.5186 GHz and even code 8 at 3.3568 GHz, against 4.5186 and 3.3574 GHz from ``codes``, which holds each code for 50 ns. A calibration FSM must wait longer than ``code_settling`` before each count.
+     - Each pull-up is L = 0.15 um and sized to its bottom plate (W = 0.84, 0.5, 1 and 1.7 um), so every plate recharges with about the same time constant. On the schematic with the fixed capacitor still in, the ``codes`` bench gave 5.8, 10.8 and 5.1 ns to 0.1% at tt, ss_1v62_m20 and ff_1v98_85, against 26.0, 46.5 and 16.3 ns for 7 to 8 before the fix. On the drawn core it gives 10.0 ns at ss_1v62_m20. The worst change is even mode from code 15 to 0, where the tank's common mode still moves after the plates have settled. The bank quarter's parallel resistance at code 0 and 4.5 GHz falls from 7.0 to 2.3 kohm at tt, which costs 0.6 to 2.8% of swing at code 8. ``bands`` steps its codes in Gray order, one bit at a time, and holds each for 10 ns. At ss_1v62_m20 it reads odd code 8 at 4.5186 GHz and even code 8 at 3.3568 GHz, against 4.5186 and 3.3574 GHz from ``codes``, which holds each code for 30 ns. A calibration FSM must wait longer than ``code_settling`` before each count.
      - ``code_settling`` (own row, at most 15 ns) at every corner
    * - T2
      - At ff_1v98_85, odd mode, code 0, VTUNE at VDD - 0.2 V, the frequency read 5.3146, 5.3545, 5.3611 and 5.3631 GHz at a maximum step of 10, 5, 2.5 and 1.25 ps, so ``bands`` at 5 ps read about 0.17% low at the top of the range and ``search`` at 10 ps about 0.9% low.
