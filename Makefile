@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
 CONFIG := signoff/lowtrio.toml
 
-.PHONY: all netlists core layout plot main test crossings mismatch clean
+.PHONY: all netlists core layout plot main test crossings mismatch model-params pushing datasheet clean
 
 all: netlists layout main
 
@@ -101,3 +101,27 @@ clean:
 # Layout picture for the documentation
 plot: layout
 	$(MAGIC) layout/plot.tcl </dev/null
+
+# Model parameters of each corner, copied from the model bench of the last signoff run
+RUN := build/signoff/lowtrio/spec
+MODEL_CORNERS := tt ss_1v62_m20 ff_1v98_85
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+	    source=$(RUN)/model/$$corner/params/lowtrio_params.svh; \
+	    test -s $$source || { echo "model-params: $$source is missing, run signoff first"; exit 1; }; \
+	    mkdir -p model/params/$$corner; \
+	    cp $$source model/params/$$corner/lowtrio_params.svh; \
+	    echo "model-params: $$corner from $$source"; \
+	done
+
+# Frequency pushing at the band centres, from the supply bench at three supplies
+pushing: netlists layout
+	@mkdir -p build/pushing
+	signoff sim $(CONFIG) supply --corner tt --at vdd=1.62,1.8,1.98 --out build/pushing/run \
+	    > build/pushing/supply.log 2>&1 || { cat build/pushing/supply.log; exit 1; }
+	@grep "^supply " build/pushing/supply.log
+
+# Datasheet plots from the last signoff run
+datasheet: plot
+	tclsh doc/plots/bands.tcl $(RUN)
+	tclsh doc/plots/calibration.tcl $(RUN)

@@ -209,12 +209,15 @@ proc bands::report {folder timing} {
     set measured [dict create]
     foreach mode $modes {
         dict set measured $mode [bands::measure_mode [file join $folder $mode bands.txt] $timing]
-        foreach {tune name} {below mid_minus_0v3 mid mid above mid_plus_0v3} {
+        for {set code 0} {$code < 16} {incr code} {
+            foreach tune {low mid high} {
+                puts [format "%s_code%d_%s_ghz = %.4f" $mode $code $tune [expr {[bands::point $measured $mode $code $tune] / 1e9}]]
+            }
+        }
+        foreach {tune name} {below mid_minus_0v3 above mid_plus_0v3} {
             puts [format "%s_code8_%s_ghz = %.4f" $mode $name [expr {[bands::point $measured $mode 8 $tune] / 1e9}]]
         }
     }
-    puts [format "odd_code0_mid_ghz = %.4f" [expr {[bands::point $measured odd 0 mid] / 1e9}]]
-    puts [format "even_code15_mid_ghz = %.4f" [expr {[bands::point $measured even 15 mid] / 1e9}]]
     dict for {name value} [bands::figures $measured] {
         puts [format "%s = %.4f" $name $value]
     }

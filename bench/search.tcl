@@ -12,7 +12,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         exit 1
     }
 }
-foreach path {rtl/cal_fsm.sv spice/lowtrio.spice bench/fixture.spice bench/search.spice bench/search/cal_fsm_probe.sv} {
+foreach path {rtl/cal_fsm.sv rtl/edge_counter.sv spice/lowtrio.spice bench/fixture.spice bench/search.spice bench/search/cal_fsm_probe.sv} {
     if {![file readable [file join $root $path]]} {
         puts stderr "search: $path is missing; run from the project root"
         exit 1
@@ -57,7 +57,7 @@ puts "search: compiling cal_fsm for d_cosim"
 if {[catch {exec iverilog -g2012 -s cal_fsm_probe \
                  -Pcal_fsm_probe.SETTLE_CYCLES=$settleCycles \
                  -Pcal_fsm_probe.DRAIN_CYCLES=$drainCycles \
-                 -o $image [file join $root rtl cal_fsm.sv] \
+                 -o $image [file join $root rtl cal_fsm.sv] [file join $root rtl edge_counter.sv] \
                  [file join $here cal_fsm_probe.sv] 2>@1} message]} {
     puts stderr "search: iverilog failed\n$message"
     exit 1

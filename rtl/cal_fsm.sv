@@ -19,13 +19,19 @@ module cal_fsm #(
     output logic [3:0]  code,
     output logic        presc_en,
     output logic        mode_done,
-    output logic [1:0]  mode
+    output logic [1:0]  mode,
+    output logic        done,
+    output logic        fail
 );
 
-    // Each edge counter holds 2^15 reference cycles of the fastest PRESC
-    localparam int EDGE_BITS = 18;
+    // Each edge counter holds 2^10 reference cycles of the fastest PRESC.
+    // WINDOW above 10 counts as 10, because the window timer keeps only its
+    // low bits of 2^WINDOW - 1.
+    localparam int WINDOW_MAX = 10;
+    localparam int EDGE_BITS = 13;
     localparam int COUNT_BITS = EDGE_BITS + 1;
-    localparam int TIMER_BITS = 16;
+    localparam int TIMER_BITS = WINDOW_MAX;
+    localparam int TARGET_BITS = 16;
     localparam logic [3:0] CODE_MIDDLE = 4'd8;
 
     localparam logic [1:0] MODE_OFF = 2'd0;
@@ -34,6 +40,7 @@ module cal_fsm #(
     localparam logic [1:0] MODE_HIGH = 2'd3;
 
     typedef enum logic [2:0] {START, SETTLE, GATE, DRAIN, DONE} state_t;
+    typedef enum logic [2:0] {STEP_MIDDLE, STEP_BAND, STEP_BIT, STEP_CODE, STEP_NEIGHBOUR} step_t;
 
     // Mode lines as {en_outer, en_inner, sw_even, sw_exp, sw_odd}
     function automatic logic [4:0] mode_lines(logic [1:0] band);
@@ -45,78 +52,121 @@ module cal_fsm #(
         endcase
     endfunction
 
-    // Distance of a count from the target
-    function automatic logic [COUNT_BITS-1:0] distance(logic [COUNT_BITS-1:0] count,
-                                                       logic [15:0] goal);
-        logic [COUNT_BITS-1:0] wide;
-        wide = COUNT_BITS'(goal);
-        return (count > wide) ? count - wide : wide - count;
+    // Code one step away from the target, staying inside the bank
+    function automatic logic [3:0] neighbour_of(logic [3:0] from, logic high);
+        if (high)
+            return (from == 4'd15) ? 4'd14 : from + 1'b1;
+        return (from == 4'd0) ? 4'd1 : from - 1'b1;
     endfunction
 
-    // Count both PRESC edges inside the gate, one synchroniser for each edge
+    // Count both PRESC edges inside the gate, one synchroniser for each edge.
+    // The counters are cleared while the gate is low, before each window. The
+    // clear is released while the synchronised gate is still low, so no
+    // counter can move at its release.
+    state_t state, state_next;
     logic gate;
+    logic clear;
+    logic counter_rst_n;
     logic [1:0] rise_sync, fall_sync;
     logic [EDGE_BITS-1:0] rise_count, fall_count;
 
+    assign counter_rst_n = rst_n & ~clear;
+
     always_ff @(posedge presc or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             rise_sync <= '0;
-            rise_count <= '0;
-        end else begin
+        else
             rise_sync <= {rise_sync[0], gate};
-            if (rise_sync[1])
-                rise_count <= rise_count + 1'b1;
-        end
     end
 
     always_ff @(negedge presc or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             fall_sync <= '0;
-            fall_count <= '0;
-        end else begin
+        else
             fall_sync <= {fall_sync[0], gate};
-            if (fall_sync[1])
-                fall_count <= fall_count + 1'b1;
-        end
     end
 
+    edge_counter #(.WIDTH(EDGE_BITS)) rise_counter (
+        .clk(presc), .rst_n(counter_rst_n), .enable(rise_sync[1]), .count(rise_count)
+    );
+
+    edge_counter #(.WIDTH(EDGE_BITS), .FALLING(1'b1)) fall_counter (
+        .clk(presc), .rst_n(counter_rst_n), .enable(fall_sync[1]), .count(fall_count)
+    );
+
     // Reference domain
-    state_t state, state_next;
+    step_t step, step_next;
     logic [TIMER_BITS-1:0] timer, timer_next;
     logic [1:0] mode_next;
+    logic [3:0] code_next;
     logic gate_next;
     logic presc_en_next;
-    logic mode_done_next;
-    logic neighbour, neighbour_next;
-    logic [COUNT_BITS-1:0] middle_count, middle_count_next;
-    logic [EDGE_BITS-1:0] rise_seen, fall_seen;
+    logic mode_done_next, done_next, fail_next;
+    logic [1:0] bit_index, bit_index_next;
+    logic [3:0] sar_code, sar_code_next;
+    logic code_known, code_known_next;
+    logic [TARGET_BITS-1:0] held_distance, held_distance_next;
+    logic held_above, held_above_next;
+    logic held_zero, held_zero_next;
     logic [COUNT_BITS-1:0] window_count;
+    logic [TARGET_BITS:0] offset;
+    logic [TARGET_BITS-1:0] distance;
+    logic above, zero, nearer, kept_zero, same_side, far;
+    logic [TARGET_BITS:0] difference;
+    logic [TARGET_BITS-1:0] kept_distance, gap;
     logic capture;
 
     // Read the counters DRAIN_CYCLES after the gate falls. With PRESC above
     // about 40 MHz the synchronised gate has stopped both counters by then,
     // so the paths from them into this domain are static when sampled and
-    // need no synchroniser. The counters are never cleared, so a window's
-    // count is taken against the values read at the end of the last one.
+    // need no synchroniser.
     assign capture = (state == DRAIN) && (timer == '0);
-    assign window_count = COUNT_BITS'(EDGE_BITS'(rise_count - rise_seen))
-                        + COUNT_BITS'(EDGE_BITS'(fall_count - fall_seen));
+    assign window_count = COUNT_BITS'(rise_count) + COUNT_BITS'(fall_count);
+
+    // Signed offset of the count from the target, and its size
+    assign offset = (TARGET_BITS+1)'(window_count) - {1'b0, target};
+    assign above = !offset[TARGET_BITS] && (offset != '0);
+    assign distance = offset[TARGET_BITS] ? TARGET_BITS'(-offset) : offset[TARGET_BITS-1:0];
+    assign zero = (window_count == '0);
+
+    // The new count against the held one, from one subtraction
+    assign difference = {1'b0, distance} - {1'b0, held_distance};
+    assign nearer = difference[TARGET_BITS];
+    assign gap = nearer ? TARGET_BITS'(-difference) : difference[TARGET_BITS-1:0];
+
+    // Of the final code and its neighbour, keep the nearer. The kept count is
+    // more than two code steps off when the two lie on one side of the target
+    // and the kept distance exceeds twice the gap between them.
+    assign kept_distance = nearer ? distance : held_distance;
+    assign kept_zero = nearer ? zero : held_zero;
+    assign same_side = (above == held_above);
+    assign far = same_side && ((TARGET_BITS+1)'(kept_distance) > {gap, 1'b0});
 
     // Step the search
     always_comb begin
         state_next = state;
+        step_next = step;
         timer_next = timer;
         mode_next = mode;
+        code_next = code;
         gate_next = gate;
         presc_en_next = presc_en;
         mode_done_next = mode_done;
-        neighbour_next = neighbour;
-        middle_count_next = middle_count;
+        done_next = done;
+        fail_next = fail;
+        bit_index_next = bit_index;
+        sar_code_next = sar_code;
+        code_known_next = code_known;
+        held_distance_next = held_distance;
+        held_above_next = held_above;
+        held_zero_next = held_zero;
 
         case (state)
             START: begin
                 mode_next = MODE_MIDDLE;
+                code_next = CODE_MIDDLE;
                 presc_en_next = 1'b1;
+                step_next = STEP_MIDDLE;
                 timer_next = TIMER_BITS'(SETTLE_CYCLES - 1);
                 state_next = SETTLE;
             end
@@ -142,21 +192,86 @@ module cal_fsm #(
             end
 
             DRAIN: begin
-                if (timer != '0) begin
+                if (!capture) begin
                     timer_next = timer - 1'b1;
-                end else if (!neighbour) begin
-                    // Measure the neighbour on the target's side next
-                    middle_count_next = window_count;
-                    mode_next = (window_count > COUNT_BITS'(target)) ? MODE_LOW : MODE_HIGH;
-                    neighbour_next = 1'b1;
+                end else begin
                     timer_next = TIMER_BITS'(SETTLE_CYCLES - 1);
                     state_next = SETTLE;
-                end else begin
-                    // Keep the nearer band, and the middle band on a tie
-                    if (distance(window_count, target) >= distance(middle_count, target))
-                        mode_next = MODE_MIDDLE;
-                    mode_done_next = 1'b1;
-                    state_next = DONE;
+                    case (step)
+                        // Measure the neighbour band on the target's side
+                        STEP_MIDDLE: begin
+                            held_distance_next = distance;
+                            held_above_next = above;
+                            held_zero_next = zero;
+                            mode_next = above ? MODE_LOW : MODE_HIGH;
+                            step_next = STEP_BAND;
+                        end
+
+                        // Keep the nearer band, and the middle band on a tie.
+                        // Its count at the middle code decides the MSB.
+                        STEP_BAND: begin
+                            if (nearer) begin
+                                held_distance_next = distance;
+                                held_above_next = above;
+                                held_zero_next = zero;
+                            end else begin
+                                mode_next = MODE_MIDDLE;
+                            end
+                            mode_done_next = 1'b1;
+                            if (nearer ? above : held_above) begin
+                                sar_code_next = CODE_MIDDLE;
+                                code_known_next = 1'b1;
+                                code_next = 4'b1100;
+                            end else begin
+                                code_next = 4'b0100;
+                            end
+                            bit_index_next = 2'd2;
+                            step_next = STEP_BIT;
+                        end
+
+                        // Keep a set bit while the frequency is still above the target
+                        STEP_BIT: begin
+                            if (above) begin
+                                sar_code_next = code;
+                                held_distance_next = distance;
+                                held_above_next = above;
+                                held_zero_next = zero;
+                                code_known_next = 1'b1;
+                            end
+                            if (bit_index != 2'd0) begin
+                                bit_index_next = bit_index - 1'b1;
+                                code_next = (above ? code : sar_code) | (4'd1 << (bit_index - 1'b1));
+                            end else if (above || code_known) begin
+                                code_next = above ? neighbour_of(code, 1'b1) : neighbour_of(sar_code, held_above);
+                                step_next = STEP_NEIGHBOUR;
+                            end else begin
+                                code_next = sar_code;
+                                step_next = STEP_CODE;
+                            end
+                        end
+
+                        // Count the final code when no trial kept its bit
+                        STEP_CODE: begin
+                            held_distance_next = distance;
+                            held_above_next = above;
+                            held_zero_next = zero;
+                            code_known_next = 1'b1;
+                            code_next = neighbour_of(sar_code, above);
+                            step_next = STEP_NEIGHBOUR;
+                        end
+
+                        // Keep the nearer code, then flag a zero or far count
+                        default: begin
+                            if (nearer)
+                                sar_code_next = code;
+                            else
+                                code_next = sar_code;
+                            fail_next = kept_zero || far;
+                            presc_en_next = 1'b0;
+                            done_next = 1'b1;
+                            state_next = DONE;
+                        end
+                    endcase
                 end
             end
 
@@ -168,33 +283,43 @@ module cal_fsm #(
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state <= START;
+            step <= STEP_MIDDLE;
             timer <= '0;
             mode <= MODE_OFF;
             {en_outer, en_inner, sw_even, sw_exp, sw_odd} <= mode_lines(MODE_OFF);
+            code <= '0;
             gate <= 1'b0;
+            clear <= 1'b1;
             presc_en <= 1'b0;
             mode_done <= 1'b0;
-            neighbour <= 1'b0;
-            middle_count <= '0;
-            rise_seen <= '0;
-            fall_seen <= '0;
+            done <= 1'b0;
+            fail <= 1'b0;
+            bit_index <= '0;
+            sar_code <= '0;
+            code_known <= 1'b0;
+            held_distance <= '0;
+            held_above <= 1'b0;
+            held_zero <= 1'b0;
         end else begin
             state <= state_next;
+            step <= step_next;
             timer <= timer_next;
             mode <= mode_next;
             {en_outer, en_inner, sw_even, sw_exp, sw_odd} <= mode_lines(mode_next);
+            code <= code_next;
             gate <= gate_next;
+            clear <= (state_next == SETTLE);
             presc_en <= presc_en_next;
             mode_done <= mode_done_next;
-            neighbour <= neighbour_next;
-            middle_count <= middle_count_next;
-            if (capture) begin
-                rise_seen <= rise_count;
-                fall_seen <= fall_count;
-            end
+            done <= done_next;
+            fail <= fail_next;
+            bit_index <= bit_index_next;
+            sar_code <= sar_code_next;
+            code_known <= code_known_next;
+            held_distance <= held_distance_next;
+            held_above <= held_above_next;
+            held_zero <= held_zero_next;
         end
     end
-
-    assign code = CODE_MIDDLE;
 
 endmodule

@@ -20,7 +20,7 @@ proc fsm::compile {} {
     }
     file mkdir $work
     file delete -force $image
-    set sources [list [file join $root rtl cal_fsm.sv] [file join $root tests fsm cal_fsm_tb.sv]]
+    set sources [list [file join $root rtl cal_fsm.sv] [file join $root rtl edge_counter.sv] [file join $root tests fsm cal_fsm_tb.sv]]
     puts "fsm: compiling [llength $sources] sources"
     if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"

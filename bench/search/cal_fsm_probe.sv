@@ -27,7 +27,7 @@ module cal_fsm_probe #(
     cal_fsm #(.SETTLE_CYCLES(SETTLE_CYCLES), .DRAIN_CYCLES(DRAIN_CYCLES)) fsm (
         .clk_ref, .rst_n, .presc, .window, .target,
         .en_outer, .en_inner, .sw_even, .sw_exp, .sw_odd,
-        .code, .presc_en, .mode_done, .mode
+        .code, .presc_en, .mode_done, .mode, .done(), .fail()
     );
 
     // Report each count as it is taken, and the outcome

@@ -58,7 +58,7 @@ module cal_fsm_tb;
     cal_fsm #(.SETTLE_CYCLES(SETTLE_CYCLES), .DRAIN_CYCLES(DRAIN_CYCLES)) dut (
         .clk_ref, .rst_n, .presc, .window, .target,
         .en_outer, .en_inner, .sw_even, .sw_exp, .sw_odd,
-        .code, .presc_en, .mode_done, .mode
+        .code, .presc_en, .mode_done, .mode, .done(), .fail()
     );
 
     always #(REF_PERIOD_NS / 2.0) clk_ref = ~clk_ref;
@@ -269,8 +269,9 @@ module cal_fsm_tb;
                                               where, band_name(mode), band_name(expected),
                                               measured_count[0], measured_count[1]));
 
-        // Outputs after mode_done
-        check(decode({en_outer, en_inner, sw_even, sw_exp, sw_odd}) == mode && code == 4'd8 && presc_en === 1'b1,
+        // Outputs after mode_done, with the first code trial below the MSB
+        check(decode({en_outer, en_inner, sw_even, sw_exp, sw_odd}) == mode
+              && (code == 4'd4 || code == 4'd12) && presc_en === 1'b1,
               $sformatf("%s: lines %b, code %0d, presc_en %b for mode %s", where,
                         {en_outer, en_inner, sw_even, sw_exp, sw_odd}, code, presc_en, band_name(mode)));
 

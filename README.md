@@ -55,7 +55,9 @@ Control inputs are CMOS levels from the calibration logic.
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | hand-written levels above them: `coil.spice`, `lowtrio_core.spice`, `prescaler.spice`, `lowtrio.spice` |
 | `layout/` | Magic Tcl drawing of the core and its leaf cells, the extraction and its finger merge, the layout picture |
-| `rtl/` | `cal_fsm.sv`, the calibration FSM (mode search) |
+| `rtl/` | `cal_fsm.sv`, the calibration FSM (mode search, code search, FAIL), and `edge_counter.sv`, its PRESC edge counter |
+| `model/` | `lowtrio_model.sv`, the real-number model, `fit.tcl`, its fit, and `params/CORNER/lowtrio_params.svh`, parameters written by the `model` bench |
+| `flow/` | the FSM through the stock OpenROAD flow on sky130hd (`cal_fsm.tcl`, `config.mk`, `cal_fsm.sdc`) |
 | `bench/` | ngspice benches and their Tcl measurements |
 | `signoff/` | sign-off configurations (`lowtrio.toml` for the whole circuit, `lowtrio_core.toml` for the drawn core), the locked limits and the open items in `signoff/pending` |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
