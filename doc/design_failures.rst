@@ -53,3 +53,13 @@ Edges on the noise-sample grid
 
 Converter starved at a high input common mode
    At ss, 1.62 V, -20 C with the low resistor and capacitor corner, the CML divider's output sat at 1.39 V with 0.43 V of swing, and cml_to_cmos never toggled. Its diode-connected PMOS loads held node x at 0.35 V, which left the NMOS pair 0.19 V of drain-source voltage, in triode, so node a never crossed the threshold of the second stage. The loads are now 8 um wide, the tail is 0.3 um long to keep the current near its old value, and the second-stage PMOS is 2.6 um wide to bring the duty cycle back near 50%. The prescaler bench divides by 32.000 at the three sign-off corners and the four crossings.
+
+Calibration FSM over its cell budget
+------------------------------------
+
+The first complete FSM gave 2,566 cells in the stock flow, against a budget of 1,000. Two 18-bit counters that were never cleared, read against snapshots of their last values, and a distance function called on four pairs of counts made most of it. The counters are now cleared while the gate is low and split into three parts, each carried into from a register set one count ahead, the window is held to 2^10 reference cycles, and the search keeps one distance and one subtraction for every comparison. The flow then gave 1,012 to 1,041 cells between small changes, because ABC's mapping moves by about 20 cells from one run to the next. The last run gave 1,032 cells, so the budget is still missed by about 3%.
+
+Model testbench left the counters unknown
+-----------------------------------------
+
+The first model testbench declared its reset low at time zero. The FSM saw no falling edge of the reset, and its PRESC-domain counters, which are reset only asynchronously, stayed unknown while PRESC was still. The testbench now drives the reset low as an edge at time zero.

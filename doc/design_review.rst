@@ -123,7 +123,7 @@ The first circuit was reviewed once it had landed, with runs of its own fixture 
    * - T4
      - The injections at M were 5 ns apart, while the pairs' gate bias (about 21 kohm and 133 fF) and the tail node take several ns to settle after a common-mode kick, and the ISF at M moved fivefold with the settling time.
      - Makes the tail's share of the estimate uncertain
-     - The M injections now follow those at A1 at a spacing set by a deck parameter (20 ns by default), and the bench prints ``m_spacing_ns`` and the change of the ISF at M between two readings. Not repaired: at tt, h_dc at M still moved by +140%, -79% and +148% (even, expansion, odd) from 10 to 20 ns, and h_rms by +270%, +53% and +67% from 20 to 40 ns. pn_worst was -118.27 dBc/Hz at 20 ns and -108.92 at 40 ns, both within the -102 limit. Two runs that differed by one injection time of 10 fs gave phase traces that parted by 0.1 to 0.8 mrad after 80 ns, as much as the 0.3 mrad step of a 2 fC injection, so the floor is numerical and not a settling time. A trial outside the repository ran the reference with the same injection plan at zero charge, so that both runs take the same time steps, raised the charge to 10 fC at A1 and 5 fC at M, and added a run at -q: the reference and injected phases then agreed exactly before the first injection, and the +q and -q steps mirrored within 4%, but its M injections drifted off their phases, and the doubled-spacing run was not made. That bench is not the one in this repository.
+     - The M injections now follow those at A1 at a spacing set by a deck parameter (20 ns by default), and the bench prints ``m_spacing_ns`` and the change of the ISF at M between two readings. Not repaired: at tt, h_dc at M still moved by +140%, -79% and +148% (even, expansion, odd) from 10 to 20 ns, and h_rms by +270%, +53% and +67% from 20 to 40 ns. pn_worst was -118.27 dBc/Hz at 20 ns and -108.92 at 40 ns, both within the -102 limit. Two runs that differed by one injection time of 10 fs gave phase traces that parted by 0.1 to 0.8 mrad after 80 ns, as much as the 0.3 mrad step of a 2 fC injection, so the floor is numerical and not a settling time. A trial outside the repository ran the reference with the same injection plan at zero charge, so that both runs take the same time steps, raised the charge to 10 fC at A1 and 5 fC at M, and added a run at -q: the reference and injected phases then agreed exactly before the first injection, and the +q and -q steps mirrored within 4%, but its M injections drifted off their phases, and the doubled-spacing run was not made. That bench is not the one in this repository. A third attempt, also outside the repository, put the M injections first, took each sample as half the phase between a +q and a -q run on the same time points, placed each injection from a zero-charge pilot (within 1 degree), and fitted the slow creep after each M kick as a step with an exponential tail. Read offline from its 40 ns run, the ISF at M changed by 0.4%, 0.0% and 0.4% (h_rms) and 3.3%, 0.0% and 1.2% (h_dc) between 20 and 40 ns, with pn_worst -120.56 dBc/Hz. Both bench runs of it stopped in even mode, where no tail time constant between 1 and 400 ns fits the 17 ns windows of the 20 ns spacing, so the bench never printed those figures and the change was not taken in.
      - ``noise`` prints ``m_spacing_ns`` and the change, and ``signoff/pending`` lists the finding
    * - T5
      - One master load of ``cml_div2`` was drawn 2% long only so that a run without mismatch left the balanced state.

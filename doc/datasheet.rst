@@ -1,0 +1,388 @@
+Lowtrio datasheet
+=================
+
+Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A). One coupled coil gives three bands through its even, expansion and odd modes, so no switch sits in series with the coil. Each band is tuned coarsely by a 4-bit MIM bank and finely by a varactor. A CML buffer drives the radio's divider, and a divide-by-32 prescaler lets the calibration FSM count the frequency against a 32 MHz reference at start-up.
+
+Features
+--------
+
+* 3.40 to 4.99 GHz in three overlapping bands, with at least 2% overlap at every corner
+* 4-bit binary MIM bank and a varactor whose range exceeds the largest code step
+* CML output into the radio's divider, and a CMOS prescaler output at f/32
+* calibration FSM in SystemVerilog: mode search, successive-approximation code search, FAIL on a dead oscillator or an unreachable target
+* real-number SystemVerilog model with parameters fitted from transistor runs at each corner
+* drawn core (pairs, switches, bank, varactor) of 67,392 um2, DRC and LVS clean
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Type
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - power, ground
+     - 1.62 to 1.98 V
+     - supply
+   * - IREF
+     - in
+     - analog
+     - 100 uA
+     - reference current, drawn out of the pin
+   * - EN
+     - in
+     - digital
+     - CMOS
+     - tail and bias enable
+   * - EN_OUTER, EN_INNER
+     - in
+     - digital
+     - CMOS
+     - pair enables
+   * - SW_EVEN, SW_EXP, SW_ODD
+     - in
+     - digital
+     - CMOS
+     - mode switches
+   * - CODE3..CODE0
+     - in
+     - digital
+     - CMOS
+     - bank code, a set bit lowers the frequency
+   * - VTUNE
+     - in
+     - analog
+     - 0.2 V to VDD - 0.2 V
+     - fine tuning, calibrated at VDD/2
+   * - PRESC_EN
+     - in
+     - digital
+     - CMOS
+     - prescaler enable, low after calibration
+   * - OUTP, OUTN
+     - out
+     - analog
+     - CML
+     - output to the radio's divider
+   * - PRESC
+     - out
+     - digital
+     - CMOS
+     - f/32 while PRESC_EN is high
+
+The mode lines select the band as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Mode
+     - EN_OUTER, EN_INNER, SW_EVEN, SW_EXP, SW_ODD
+   * - low
+     - even
+     - 1 0 1 0 0
+   * - middle
+     - expansion
+     - 0 1 0 1 0
+   * - high
+     - odd
+     - 1 0 0 0 1
+
+Operating conditions
+--------------------
+
+Every figure holds from 1.62 to 1.98 V and from -20 to 85 C. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). The output drives the input of one cml_div2, the radio's divider, and the control lines are driven through sky130_fd_sc_hd buffers. The calibration runs on a 32 MHz reference.
+
+The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on VSS, AC-coupled to the tank through a MIM capacitor, with its gate biased from a replica at VDD/2. With its body on VSS it works in inversion and depletion, which is as near to accumulation as an nfet_01v8 allows in this kit, so its capacitance falls as VTUNE rises.
+
+Figures
+-------
+
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of the previous release of the core (commit 4146454), whose circuit this step leaves unchanged. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on this step's circuit, run while the bench still held each code for 10 ns before its read (it now holds 12 ns), and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The flow gave 1,032 cells, over the budget of 1,000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+     - Bench and run
+   * - Lowest frequency of the low band
+     -
+     - 3.209 GHz
+     - 3.351 GHz (ff)
+     - at most 3.40
+     - extracted
+     - bands, CI run
+   * - Highest frequency of the high band
+     - 5.106 GHz (ss)
+     - 5.238 GHz
+     -
+     - at least 4.99
+     - extracted
+     - bands, CI run
+   * - Overlap, low and middle
+     - 2.49% (ff)
+     -
+     -
+     - at least 2
+     - extracted
+     - bands, CI run
+   * - Overlap, middle and high
+     - 2.40% (ff)
+     -
+     -
+     - at least 2
+     - extracted
+     - bands, CI run
+   * - Varactor range over the code step
+     - 1.63 (ss)
+     -
+     -
+     - at least 1
+     - extracted
+     - bands, CI run
+   * - Output swing, worst mode and code
+     - 0.978 Vpp (ff)
+     -
+     -
+     - at least 0.6
+     - extracted
+     - bands, CI run
+   * - Phase noise at 1 MHz, worst band centre (estimate)
+     -
+     - -114.65 dBc/Hz
+     - -114.65 dBc/Hz (tt)
+     - at most -102
+     - extracted
+     - noise, CI run
+   * - Supply current, prescaler off, worst mode
+     -
+     - 6.52 mA
+     -
+     - at most 8 (tt only)
+     - extracted
+     - supply, CI run
+   * - Swing to 90% after enable or a mode change
+     -
+     -
+     - 14.0 ns (ss)
+     - at most 50
+     - extracted
+     - settle, CI run
+   * - Code settling to 0.1%
+     - 5.46 ns (ff)
+     - 7.02 ns
+     - 9.99 ns (ss)
+     - at most 15
+     - extracted
+     - codes, CI run
+   * - Calibration residual before fine tuning
+     -
+     - 0.655%
+     - 0.815% (ff)
+     - at most 1
+     - model
+     - model, signoff sim at each corner
+   * - Model against transistors, worst check point
+     -
+     - 0.570%
+     - 0.685% (ff)
+     - at most 1
+     - model against extracted
+     - model, signoff sim at each corner
+   * - Wrong modes of the band-centre searches
+     -
+     - 0
+     - 0 (every corner)
+     - 0
+     - model
+     - model, signoff sim at each corner
+   * - Wrong modes on transistors
+     -
+     - 0
+     -
+     - 0 (tt only)
+     - extracted
+     - search, CI run
+   * - FSM testbench failures
+     -
+     - 0 of 6,883 checks
+     -
+     - 0
+     - RTL with the model
+     - fsm, tclsh bench/fsm.tcl
+   * - Outputs unknown after reset
+     -
+     - 0
+     -
+     - 0
+     - RTL
+     - fsm, tclsh bench/fsm.tcl
+   * - FSM setup slack, slow and fast, 5% derate
+     - 2.05 ns
+     -
+     -
+     - at least 0
+     - routed
+     - flow, tclsh flow/cal_fsm.tcl
+   * - FSM hold slack, slow and fast, 5% derate
+     - 0.100 ns
+     -
+     -
+     - at least 0
+     - routed
+     - flow, tclsh flow/cal_fsm.tcl
+   * - Router violations
+     -
+     - 0
+     -
+     - 0
+     - routed
+     - flow, tclsh flow/cal_fsm.tcl
+   * - Core area
+     -
+     - 67,392 um2
+     -
+     - reported
+     - layout
+     - lowtrio_core.toml, CI run
+
+Bands
+-----
+
+.. image:: bands.png
+
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, bands bench of the CI run, drawn by ``doc/plots/bands.tcl``).
+
+Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low band, MHz/V
+     - Middle band, MHz/V
+     - High band, MHz/V
+   * - tt
+     - 98
+     - 131
+     - 157
+   * - ss_1v62_m20
+     - 92
+     - 125
+     - 151
+   * - ff_1v98_85
+     - 107
+     - 139
+     - 166
+
+Frequency pushing and supply current
+------------------------------------
+
+At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing``, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - f at 1.62 / 1.8 / 1.98 V, GHz
+     - Pushing, MHz/V
+     - Supply current at 1.8 V, mA
+   * - low (even)
+     - 3.4739 / 3.4689 / 3.4623
+     - -32
+     - 6.52
+   * - middle (expansion)
+     - 4.0215 / 4.0157 / 4.0083
+     - -37
+     - 6.52
+   * - high (odd)
+     - 4.6922 / 4.6863 / 4.6787
+     - -38
+     - 6.52
+
+Phase noise
+-----------
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity is taken by charge injection at eight phases in short transients, at a tank node and at the centre tap M, and combined with .noise spectra of the core and tail devices. At tt in the CI run (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band centre
+     - Total, dBc/Hz
+     - Tank, dBc/Hz
+     - Core, dBc/Hz
+     - Tail, dBc/Hz
+   * - low, 3.47 GHz
+     - -124.7
+     - -125.1
+     - -136.7
+     - -139.9
+   * - middle, 4.02 GHz
+     - -121.8
+     - -122.1
+     - -134.4
+     - -142.0
+   * - high, 4.69 GHz
+     - -114.7
+     - -120.8
+     - -133.3
+     - -115.9
+
+The tail's share is the least certain part of the estimate, because the sensitivity at M still changes by more than 20% when the spacing of its injections doubles (design review, T4).
+
+Calibration
+-----------
+
+.. image:: calibration.png
+
+The residual error after the full search at WINDOW = 10, before fine tuning, over a 5 MHz grid from 3.40 to 4.99 GHz and the channels of ``tests/cases/channels.txt`` (model with the FSM RTL, model bench at each corner, drawn by ``doc/plots/calibration.tcl``). No channel ends with FAIL.
+
+The FSM measures the middle band at code 8, then the neighbour band on the target's side, and keeps the nearer. It then sets CODE by successive approximation from the MSB, keeping a bit while the count is above TARGET, measures the neighbouring code and keeps the nearer. DONE rises and PRESC_EN falls. FAIL rises with DONE when the kept count is zero, or when the final code and its neighbour lie on one side of TARGET and the kept count is more than two of their code steps from it. Each count starts two reference cycles (62.5 ns) after the code or mode change before it, longer than the code settling time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FSM port
+     - Direction
+     - Function
+   * - clk_ref, rst_n
+     - in
+     - 32 MHz reference, asynchronous active-low reset
+   * - presc
+     - in
+     - PRESC from the macro
+   * - window[3:0]
+     - in
+     - count over 2^WINDOW reference cycles, at most 10
+   * - target[15:0]
+     - in
+     - round(2^WINDOW x f_target / (16 x f_ref)), edges of PRESC
+   * - en_outer, en_inner, sw_even, sw_exp, sw_odd, code[3:0], presc_en
+     - out
+     - to the macro
+   * - mode[1:0], mode_done, done, fail
+     - out
+     - 1 low, 2 middle, 3 high; status
+
+Model
+-----
+
+``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the ones that the model bench wrote at each corner, which ``make model-params`` copies from the last signoff run. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
+
+Layout
+------
+
+.. image:: lowtrio_core.png
+
+The drawn core is 67,392 um2 (``make plot`` from ``make layout``).

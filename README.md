@@ -74,6 +74,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and it
     signoff run signoff/lowtrio.toml        # the whole circuit on the extracted core
     make crossings  # the shortest benches at the crossing corners, outside CI
     make mismatch   # bands over eight fixed-seed mismatch samples at tt, outside CI
+    make pushing    # the supply bench at 1.62, 1.8 and 1.98 V, for the datasheet
+    make model-params  # copy each corner's fitted model parameters from the last signoff run
+    make datasheet  # redraw doc/bands.png and doc/calibration.png from a signoff run (RUN=folder)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -103,8 +106,14 @@ The figures below come from the CI run of `.ci/run` on a clean clone of this ste
 | prescaler_top_ratio (own row) | prescaler.ratio_5g6 | 32.000 | every corner | 31.84 to 32.16 | schematic | CI run |
 | core_modes (lowtrio_core.toml) | core.modes_oscillating | 3 | every corner | at least 3 | extracted | CI run |
 | core_area (stretch) | lowtrio_core.area_um2 | 67,392 um2 | | reported | extracted | CI run |
-| calibration, model_agreement, search_model | model | not built | | | | pending |
-| fsm_bench, fsm_reset, fsm_setup_slack, fsm_hold_slack, fsm_routed | fsm, flow | not built | | | | pending |
+| calibration | model.cal_error_pct | 0.815% | ff_1v98_85 | at most 1 | model with the FSM RTL | model bench, signoff sim at each corner |
+| model_agreement | model.freq_error_pct | 0.685% | ff_1v98_85 | at most 1 | model against extracted | model bench, signoff sim at each corner |
+| search_model | model.search_wrong_modes | 0 | every corner | at most 0 | model with the FSM RTL | model bench, signoff sim at each corner |
+| fsm_bench | fsm.failures | 0 of 6,883 checks | | at most 0 | RTL with the model | tclsh bench/fsm.tcl |
+| fsm_reset | fsm.unknown_outputs | 0 | | at most 0 | RTL | tclsh bench/fsm.tcl |
+| fsm_setup_slack | flow.setup_slack_ns | 2.05 ns | slow | at least 0 | routed | tclsh flow/cal_fsm.tcl |
+| fsm_hold_slack | flow.hold_slack_ns | 0.100 ns | fast | at least 0 | routed | tclsh flow/cal_fsm.tcl |
+| fsm_routed | flow.route_violations | 0 | | at most 0 | routed | tclsh flow/cal_fsm.tcl |
 
 The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.2 V (extracted):
 
@@ -122,7 +131,7 @@ The phase noise is an estimate from charge injection and .noise at the operating
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join.
 
-Rows that need the real-number model, the rest of the calibration logic and its flow are not built yet and stand in `signoff/pending`, as do the planted faults that come with those parts and the datasheet.
+The model and logic rows above were run outside CI on this step's commit, the model rows while the model bench still held each code for 10 ns (it now holds 12 ns). The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The routed FSM has 1,032 cells, over the budget of 1,000 (see `doc/design_failures.rst`). The planted bank weight slip still matches in LVS and raised the calibration residual to 4.21% at tt, and the planted inverted SAR decision gave 970 failures in the FSM testbench. The datasheet is `doc/datasheet.rst`.
 
 ### Bench wall times in the CI run
 
