@@ -103,7 +103,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of the previous release of the core (commit 4146454), whose circuit this step leaves unchanged. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on this step's circuit, run while the bench still held each code for 10 ns before its read (it now holds 12 ns), and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The flow gave 1,032 cells, over the budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of commit 4146454, whose circuits are unchanged since. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on the committed bench and RTL, and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +187,14 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - codes, CI run
    * - Calibration residual before fine tuning
      -
-     - 0.655%
+     - 0.649%
      - 0.815% (ff)
      - at most 1
      - model
      - model, signoff sim at each corner
    * - Model against transistors, worst check point
      -
-     - 0.570%
+     - 0.571%
      - 0.685% (ff)
      - at most 1
      - model against extracted
@@ -215,7 +215,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - search, CI run
    * - FSM testbench failures
      -
-     - 0 of 6,883 checks
+     - 0 of 6,945 checks
      -
      - 0
      - RTL with the model
@@ -228,14 +228,14 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - RTL
      - fsm, tclsh bench/fsm.tcl
    * - FSM setup slack, slow and fast, 5% derate
-     - 2.05 ns
+     - 2.13 ns
      -
      -
      - at least 0
      - routed
      - flow, tclsh flow/cal_fsm.tcl
    * - FSM hold slack, slow and fast, 5% derate
-     - 0.100 ns
+     - 0.104 ns
      -
      -
      - at least 0
@@ -261,7 +261,7 @@ Bands
 
 .. image:: bands.png
 
-The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, bands bench of the CI run, drawn by ``doc/plots/bands.tcl``).
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of ``.ci/run`` on a clean clone of ea25fa0, which read the same figures as the CI run).
 
 Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
 
@@ -367,7 +367,7 @@ The FSM measures the middle band at code 8, then the neighbour band on the targe
      - count over 2^WINDOW reference cycles, at most 10
    * - target[15:0]
      - in
-     - round(2^WINDOW x f_target / (16 x f_ref)), edges of PRESC
+     - round(2^WINDOW x f_target / (16 x f_ref)), edges of PRESC. A target of 16,384 or more lies beyond the counters and ends with FAIL.
    * - en_outer, en_inner, sw_even, sw_exp, sw_odd, code[3:0], presc_en
      - out
      - to the macro

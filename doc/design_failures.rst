@@ -57,7 +57,7 @@ Converter starved at a high input common mode
 Calibration FSM over its cell budget
 ------------------------------------
 
-The first complete FSM gave 2,566 cells in the stock flow, against a budget of 1,000. Two 18-bit counters that were never cleared, read against snapshots of their last values, and a distance function called on four pairs of counts made most of it. The counters are now cleared while the gate is low and split into three parts, each carried into from a register set one count ahead, the window is held to 2^10 reference cycles, and the search keeps one distance and one subtraction for every comparison. The flow then gave 1,012 to 1,041 cells between small changes, because ABC's mapping moves by about 20 cells from one run to the next. The last run gave 1,032 cells, so the budget is still missed by about 3%.
+The first complete FSM gave 2,566 cells in the stock flow, against a budget of 1,000. Two 18-bit counters that were never cleared, read against snapshots of their last values, and a distance function called on four pairs of counts made most of it. The counters are now cleared while the gate is low and split into three parts, each carried into from a register set one count ahead, the window is held to 2^10 reference cycles, and the search keeps one distance and one subtraction for every comparison. The flow then gave 1,012 to 1,041 cells between small changes, because ABC's mapping moves by about 20 cells from one run to the next. That version gave 1,032 cells. The offset, the distances and their comparison are now as wide as the 14-bit sum of the counters, and a TARGET beyond it is clamped to the top of that range, which no count reaches. The flow then gave 997 cells (``tclsh flow/cal_fsm.tcl``), under the budget by 3 cells. Forming the far test as three times the kept distance against twice the other, in place of the gap between them, gave 1,071 cells and was not kept.
 
 Model testbench left the counters unknown
 -----------------------------------------

@@ -87,39 +87,6 @@ proc flow::route_violations {text} {
     return $count
 }
 
-# Space the tie cells before each legalisation, because conb_1 beside some
-# cells breaks npc.2 in the GDS.
-proc flow::pad_ties {} {
-    set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
-}
-
-# Repair once the tree is built. The SDC is read again first, so that the
-# port delays count from the built tree.
-proc flow::repair_after_tree {} {
-    set ::clock_tree_built 1
-    read_sdc $::env(CAL_FSM_SDC)
-    estimate_parasitics -placement
-    repair_timing_helper
-    pad_ties
-    detailed_placement
-    check_placement -verbose
-}
-
-# Dispatch a flow hook
-proc flow::hook {name} {
-    switch -- $name {
-        PRE_DETAIL_PLACE_TCL - PRE_CTS_TCL - PRE_GLOBAL_ROUTE_TCL {
-            pad_ties
-        }
-        POST_CTS_TCL {
-            repair_after_tree
-        }
-        default {
-            error "flow/cal_fsm.tcl was sourced by an unknown step ($name)"
-        }
-    }
-}
-
 # Time one corner with its own Liberty alone
 proc flow::time_corner {library odb spef sdc folder corner} {
     read_liberty $library
@@ -279,16 +246,7 @@ proc flow::main {} {
     }
 }
 
-# The stock flow sources this file through source_env_var_if_exists, whose
-# argument names the hook
-if {[info commands ::ord::get_db] ne ""} {
-    if {[info commands ::repair_timing_helper] ne ""} {
-        if {[info level] == 0 || [lindex [info level 0] 0] ne "source_env_var_if_exists"} {
-            error "flow/cal_fsm.tcl was sourced by the flow from outside a hook"
-        }
-        flow::hook [lindex [info level 0] 1]
-    }
-} elseif {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {flow::main} message]} {
         puts "flow: FAILED, $message"
         exit 1

@@ -38,9 +38,9 @@ export CTS_CLUSTER_DIAMETER = 100
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(CAL_FSM_FLOW)/cal_fsm.tcl
+export POST_CTS_TCL = $(CAL_FSM_FLOW)/after_tree.tcl
 
 # Pad the tie cells before every legalisation
-export PRE_DETAIL_PLACE_TCL = $(CAL_FSM_FLOW)/cal_fsm.tcl
-export PRE_CTS_TCL = $(CAL_FSM_FLOW)/cal_fsm.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(CAL_FSM_FLOW)/cal_fsm.tcl
+export PRE_DETAIL_PLACE_TCL = $(CAL_FSM_FLOW)/pad_ties.tcl
+export PRE_CTS_TCL = $(CAL_FSM_FLOW)/pad_ties.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(CAL_FSM_FLOW)/pad_ties.tcl

@@ -31,7 +31,6 @@ module cal_fsm #(
     localparam int EDGE_BITS = 13;
     localparam int COUNT_BITS = EDGE_BITS + 1;
     localparam int TIMER_BITS = WINDOW_MAX;
-    localparam int TARGET_BITS = 16;
     localparam logic [3:0] CODE_MIDDLE = 4'd8;
 
     localparam logic [1:0] MODE_OFF = 2'd0;
@@ -105,15 +104,15 @@ module cal_fsm #(
     logic [1:0] bit_index, bit_index_next;
     logic [3:0] sar_code, sar_code_next;
     logic code_known, code_known_next;
-    logic [TARGET_BITS-1:0] held_distance, held_distance_next;
+    logic [COUNT_BITS-1:0] held_distance, held_distance_next;
     logic held_above, held_above_next;
     logic held_zero, held_zero_next;
-    logic [COUNT_BITS-1:0] window_count;
-    logic [TARGET_BITS:0] offset;
-    logic [TARGET_BITS-1:0] distance;
+    logic [COUNT_BITS-1:0] window_count, goal;
+    logic [COUNT_BITS:0] offset;
+    logic [COUNT_BITS-1:0] distance;
     logic above, zero, nearer, kept_zero, same_side, far;
-    logic [TARGET_BITS:0] difference;
-    logic [TARGET_BITS-1:0] kept_distance, gap;
+    logic [COUNT_BITS:0] difference;
+    logic [COUNT_BITS-1:0] kept_distance, gap;
     logic capture;
 
     // Read the counters DRAIN_CYCLES after the gate falls. With PRESC above
@@ -123,16 +122,22 @@ module cal_fsm #(
     assign capture = (state == DRAIN) && (timer == '0);
     assign window_count = COUNT_BITS'(rise_count) + COUNT_BITS'(fall_count);
 
+    // Clamp a target beyond the counters to their top, which no count
+    // reaches. The longest window gives at most about 11,200 edges at the
+    // fastest PRESC, so the clamped distance still exceeds two code steps and
+    // FAIL rises as it would for the target itself.
+    assign goal = (target >> COUNT_BITS) != '0 ? '1 : target[COUNT_BITS-1:0];
+
     // Signed offset of the count from the target, and its size
-    assign offset = (TARGET_BITS+1)'(window_count) - {1'b0, target};
-    assign above = !offset[TARGET_BITS] && (offset != '0);
-    assign distance = offset[TARGET_BITS] ? TARGET_BITS'(-offset) : offset[TARGET_BITS-1:0];
+    assign offset = {1'b0, window_count} - {1'b0, goal};
+    assign above = !offset[COUNT_BITS] && (offset != '0);
+    assign distance = offset[COUNT_BITS] ? COUNT_BITS'(-offset) : offset[COUNT_BITS-1:0];
     assign zero = (window_count == '0);
 
     // The new count against the held one, from one subtraction
     assign difference = {1'b0, distance} - {1'b0, held_distance};
-    assign nearer = difference[TARGET_BITS];
-    assign gap = nearer ? TARGET_BITS'(-difference) : difference[TARGET_BITS-1:0];
+    assign nearer = difference[COUNT_BITS];
+    assign gap = nearer ? COUNT_BITS'(-difference) : difference[COUNT_BITS-1:0];
 
     // Of the final code and its neighbour, keep the nearer. The kept count is
     // more than two code steps off when the two lie on one side of the target
@@ -140,7 +145,7 @@ module cal_fsm #(
     assign kept_distance = nearer ? distance : held_distance;
     assign kept_zero = nearer ? zero : held_zero;
     assign same_side = (above == held_above);
-    assign far = same_side && ((TARGET_BITS+1)'(kept_distance) > {gap, 1'b0});
+    assign far = same_side && ((COUNT_BITS+1)'(kept_distance) > {gap, 1'b0});
 
     // Step the search
     always_comb begin

@@ -126,6 +126,11 @@ test plots-ticks "ticks of the target range fall on 0.2 GHz steps" -body {
     lmap value [chart::ticks 3.40 4.99 8] {format %.1f $value}
 } -result {3.4 3.6 3.8 4.0 4.2 4.4 4.6 4.8 5.0}
 
+test plots-folders "the run and output folders follow the arguments, and a third is refused" -body {
+    list [chart::folders bands.tcl {} /top] [chart::folders bands.tcl {run} /top] \
+        [chart::folders bands.tcl {run out} /top] [catch {chart::folders bands.tcl {a b c} /top}]
+} -result {{/top/build/signoff/lowtrio/spec /top/doc} {run /top/doc} {run out} 1}
+
 test plots-exit "both scripts exit 1 with a message when the run is missing" -body {
     set results {}
     foreach script {bands.tcl calibration.tcl} {

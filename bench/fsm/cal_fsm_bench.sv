@@ -17,6 +17,7 @@ module cal_fsm_bench;
     localparam real RANGE_LOW_GHZ = 3.40;
     localparam real RANGE_HIGH_GHZ = 4.99;
     localparam real OUTSIDE_STEPS = 2.5;
+    localparam int BEYOND_GOAL = 16384;
     localparam int OVERLAP_TARGETS = 5;
     localparam int SWEEP_PHASES = 16;
     localparam int SEEK_PHASES = 8;
@@ -641,6 +642,10 @@ module cal_fsm_bench;
         calibrate("above the high band", above_ghz, CAL_WINDOW);
         check(fail === 1'b1, $sformatf("%.4f GHz, %.1f code steps above the high band, ended without FAIL",
                                        above_ghz, OUTSIDE_STEPS));
+        calibrate_goal("target beyond the counters", BEYOND_GOAL, CAL_WINDOW, 0.0);
+        check(fail === 1'b1, $sformatf("TARGET %0d, beyond the counters, ended without FAIL", BEYOND_GOAL));
+        calibrate_goal("largest target", 16'hffff, CAL_WINDOW, 0.0);
+        check(fail === 1'b1, "TARGET 65535 ended without FAIL");
         group_end("range ends and beyond");
 
         // Meet ties of the mode search at both windows

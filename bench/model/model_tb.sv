@@ -12,22 +12,13 @@ module model_tb;
     real supply;
     real tune;
 
-    // Model on the bench's own lines, for the check points and settling
+    // Bench lines, for the check points and settling
+    logic bench_drive = 1'b1;
     logic bench_outer = 1'b0, bench_inner = 1'b0;
     logic bench_even = 1'b0, bench_exp = 1'b0, bench_odd = 1'b0;
     logic [3:0] bench_code = 4'd0;
-    real bench_outp, bench_outn;
-    logic bench_presc;
 
-    lowtrio_model #(.CARRIER(1'b0)) bench_model (
-        .VDD(supply), .VSS(0.0), .IREF(100.0e-6), .EN(1'b1),
-        .EN_OUTER(bench_outer), .EN_INNER(bench_inner),
-        .SW_EVEN(bench_even), .SW_EXP(bench_exp), .SW_ODD(bench_odd),
-        .CODE(bench_code), .VTUNE(tune), .PRESC_EN(1'b0),
-        .OUTP(bench_outp), .OUTN(bench_outn), .PRESC(bench_presc)
-    );
-
-    // Model under the calibration FSM
+    // FSM lines
     logic clk_ref = 1'b0;
     logic rst_n;
     logic [3:0] window = 4'd10;
@@ -39,11 +30,18 @@ module model_tb;
     real outp, outn;
     logic presc;
 
+    // Model on the bench lines until a search takes it over
+    logic [4:0] lines;
+    logic [3:0] setting;
+    assign lines = bench_drive ? {bench_outer, bench_inner, bench_even, bench_exp, bench_odd}
+                               : {en_outer, en_inner, sw_even, sw_exp, sw_odd};
+    assign setting = bench_drive ? bench_code : code;
+
     lowtrio_model #(.CARRIER(1'b0)) model (
         .VDD(supply), .VSS(0.0), .IREF(100.0e-6), .EN(1'b1),
-        .EN_OUTER(en_outer), .EN_INNER(en_inner),
-        .SW_EVEN(sw_even), .SW_EXP(sw_exp), .SW_ODD(sw_odd),
-        .CODE(code), .VTUNE(tune), .PRESC_EN(presc_en),
+        .EN_OUTER(lines[4]), .EN_INNER(lines[3]),
+        .SW_EVEN(lines[2]), .SW_EXP(lines[1]), .SW_ODD(lines[0]),
+        .CODE(setting), .VTUNE(tune), .PRESC_EN(presc_en && !bench_drive),
         .OUTP(outp), .OUTN(outn), .PRESC(presc)
     );
 
@@ -73,6 +71,7 @@ module model_tb;
     // Run one search from reset and wait for its end
     task automatic search(input real ghz, input int log2_window, input logic whole, output logic finished);
         int cycles;
+        bench_drive = 1'b0;
         rst_n = 1'b0;
         window = 4'(log2_window);
         target = goal(ghz, log2_window);
@@ -98,7 +97,7 @@ module model_tb;
             if ($sscanf(line, "%d %d %f", band, code_point, volts) != 3)
                 continue;
             $display("check %0d %0d %.4f %.9f", band, code_point, volts,
-                     bench_model.settled_ghz(2'(band), 4'(code_point), volts, supply));
+                     model.settled_ghz(2'(band), 4'(code_point), volts, supply));
         end
         $fclose(file);
     endtask
@@ -112,11 +111,11 @@ module model_tb;
             #200;
             bench_code = 4'd0;
             start = $realtime;
-            final_ghz = bench_model.settled_ghz(2'(band), 4'd0, tune, supply);
+            final_ghz = model.settled_ghz(2'(band), 4'd0, tune, supply);
             settled = 0.0;
             repeat (10000) begin
                 #0.01;
-                if ($abs(bench_model.present_ghz() / final_ghz - 1.0) > 1.0e-3)
+                if ($abs(model.present_ghz() / final_ghz - 1.0) > 1.0e-3)
                     settled = $realtime - start;
             end
             $display("settle %0d %.4f", band, settled);

@@ -154,26 +154,13 @@ proc bands_chart::draw {tables runName pngPath} {
         incr index
     }
 
-    # Name the run
-    chart::text svg [expr {$width - 20}] [expr {$height - 14}] "$runName, extracted core, transistors" \
-        -anchor end -size 10 -colour #666666
-    return [chart::write $svg $pngPath]
+    return [chart::finish svg $width $height "$runName, extracted core, transistors" $pngPath]
 }
 
 proc bands_chart::main {arguments} {
     variable root
     variable corners
-    if {[llength $arguments] > 2} {
-        error "usage: tclsh doc/plots/bands.tcl ?RUN? ?OUTPUT_FOLDER?"
-    }
-    set run [file join $root build signoff lowtrio spec]
-    set output [file join $root doc]
-    if {[llength $arguments] >= 1} {
-        set run [lindex $arguments 0]
-    }
-    if {[llength $arguments] == 2} {
-        set output [lindex $arguments 1]
-    }
+    lassign [chart::folders bands.tcl $arguments $root] run output
 
     # Read every corner
     set tables [dict create]
@@ -196,8 +183,5 @@ proc bands_chart::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {bands_chart::main $argv} message]} {
-        puts stderr "bands: $message"
-        exit 1
-    }
+    chart::run_script bands bands_chart::main $argv
 }

@@ -143,26 +143,13 @@ proc calibration_chart::draw {results runName pngPath} {
         chart::markers svg $frame $points $shape $colour
     }
 
-    # Name the run
-    chart::text svg [expr {$width - 20}] [expr {$height - 14}] "$runName, model with the FSM RTL" \
-        -anchor end -size 10 -colour #666666
-    return [chart::write $svg $pngPath]
+    return [chart::finish svg $width $height "$runName, model with the FSM RTL" $pngPath]
 }
 
 proc calibration_chart::main {arguments} {
     variable root
     variable corners
-    if {[llength $arguments] > 2} {
-        error "usage: tclsh doc/plots/calibration.tcl ?RUN? ?OUTPUT_FOLDER?"
-    }
-    set run [file join $root build signoff lowtrio spec]
-    set output [file join $root doc]
-    if {[llength $arguments] >= 1} {
-        set run [lindex $arguments 0]
-    }
-    if {[llength $arguments] == 2} {
-        set output [lindex $arguments 1]
-    }
+    lassign [chart::folders calibration.tcl $arguments $root] run output
 
     # Read every corner
     set results [dict create]
@@ -187,8 +174,5 @@ proc calibration_chart::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {calibration_chart::main $argv} message]} {
-        puts stderr "calibration: $message"
-        exit 1
-    }
+    chart::run_script calibration calibration_chart::main $argv
 }

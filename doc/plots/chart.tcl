@@ -279,3 +279,34 @@ proc chart::run_name {folder root} {
     }
     return $folder
 }
+
+# Run folder and output folder of a chart script, from its arguments
+proc chart::folders {script arguments root} {
+    if {[llength $arguments] > 2} {
+        error "usage: tclsh doc/plots/$script ?RUN? ?OUTPUT_FOLDER?"
+    }
+    set run [file join $root build signoff lowtrio spec]
+    set output [file join $root doc]
+    if {[llength $arguments] >= 1} {
+        set run [lindex $arguments 0]
+    }
+    if {[llength $arguments] == 2} {
+        set output [lindex $arguments 1]
+    }
+    return [list $run $output]
+}
+
+# Run a chart script's main procedure, and exit 1 with its message on an error
+proc chart::run_script {name main arguments} {
+    if {[catch {$main $arguments} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
+# Name the run in the bottom right corner and write the PNG
+proc chart::finish {svgName width height label pngPath} {
+    upvar 1 $svgName svg
+    chart::text svg [expr {$width - 20}] [expr {$height - 14}] $label -anchor end -size 10 -colour #666666
+    return [chart::write $svg $pngPath]
+}

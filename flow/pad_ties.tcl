@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# Space the tie cells before each legalisation, because conb_1 beside some
+# cells breaks npc.2 in the GDS
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -57,7 +57,7 @@ Control inputs are CMOS levels from the calibration logic.
 | `layout/` | Magic Tcl drawing of the core and its leaf cells, the extraction and its finger merge, the layout picture |
 | `rtl/` | `cal_fsm.sv`, the calibration FSM (mode search, code search, FAIL), and `edge_counter.sv`, its PRESC edge counter |
 | `model/` | `lowtrio_model.sv`, the real-number model, `fit.tcl`, its fit, and `params/CORNER/lowtrio_params.svh`, parameters written by the `model` bench |
-| `flow/` | the FSM through the stock OpenROAD flow on sky130hd (`cal_fsm.tcl`, `config.mk`, `cal_fsm.sdc`) |
+| `flow/` | the FSM through the stock OpenROAD flow on sky130hd (`cal_fsm.tcl`, `config.mk`, `cal_fsm.sdc` and the hooks `pad_ties.tcl` and `after_tree.tcl`) |
 | `bench/` | ngspice benches and their Tcl measurements |
 | `signoff/` | sign-off configurations (`lowtrio.toml` for the whole circuit, `lowtrio_core.toml` for the drawn core), the locked limits and the open items in `signoff/pending` |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
@@ -109,10 +109,10 @@ The transistor figures below come from the CI run of `.ci/run` on a clean clone 
 | calibration | model.cal_error_pct | 0.815% | ff_1v98_85 | at most 1 | model with the FSM RTL | model bench, signoff sim at each corner |
 | model_agreement | model.freq_error_pct | 0.685% | ff_1v98_85 | at most 1 | model against extracted | model bench, signoff sim at each corner |
 | search_model | model.search_wrong_modes | 0 | every corner | at most 0 | model with the FSM RTL | model bench, signoff sim at each corner |
-| fsm_bench | fsm.failures | 0 of 6,883 checks | | at most 0 | RTL with the model | tclsh bench/fsm.tcl |
+| fsm_bench | fsm.failures | 0 of 6,945 checks | | at most 0 | RTL with the model | tclsh bench/fsm.tcl |
 | fsm_reset | fsm.unknown_outputs | 0 | | at most 0 | RTL | tclsh bench/fsm.tcl |
-| fsm_setup_slack | flow.setup_slack_ns | 2.05 ns | slow | at least 0 | routed | tclsh flow/cal_fsm.tcl |
-| fsm_hold_slack | flow.hold_slack_ns | 0.100 ns | fast | at least 0 | routed | tclsh flow/cal_fsm.tcl |
+| fsm_setup_slack | flow.setup_slack_ns | 2.13 ns | slow | at least 0 | routed | tclsh flow/cal_fsm.tcl |
+| fsm_hold_slack | flow.hold_slack_ns | 0.104 ns | fast | at least 0 | routed | tclsh flow/cal_fsm.tcl |
 | fsm_routed | flow.route_violations | 0 | | at most 0 | routed | tclsh flow/cal_fsm.tcl |
 
 The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.2 V (extracted):
@@ -131,21 +131,26 @@ The phase noise is an estimate from charge injection and .noise at the operating
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join.
 
-The model and logic rows above were run outside CI on this step's commit, the model rows while the model bench still held each code for 10 ns (it now holds 12 ns). The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The routed FSM has 1,032 cells, over the budget of 1,000 (see `doc/design_failures.rst`). The planted bank weight slip still matches in LVS and raised the calibration residual to 4.21% at tt, and the planted inverted SAR decision gave 970 failures in the FSM testbench. The datasheet is `doc/datasheet.rst`.
+The model rows above come from `signoff sim signoff/lowtrio.toml model` at each of the three corners on the committed bench and RTL, and match the CI run of ea25fa0 to the printed digits. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The model's code settling time (7.10, 10.14 and 5.46 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The logic rows come from `tclsh bench/fsm.tcl` and `tclsh flow/cal_fsm.tcl` on the committed RTL. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In a `signoff run --only faults` on the RTL before its datapath was narrowed, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (its patched copy still matches in LVS), and the planted inverted SAR decision gave 970 failures in the FSM testbench. On the committed RTL that patch gives 977 failures in `tclsh bench/fsm.tcl`. The datasheet is `doc/datasheet.rst`.
 
 ### Bench wall times in the CI run
 
-Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone. Run alone at tt, `bands` took 320 s and `noise` about 14 minutes. The bands bench now holds every code for 10 ns and every tune level for 40 ns before it reads, which doubles its run, and the extracted core adds about half again. Inside the CI run `bands` took about 18 minutes a corner and `noise` 37, and the `signoff run` of `lowtrio.toml` spent 41 minutes on its benches. The whole `.ci/run` took 44 minutes, of which `signoff/lowtrio_core.toml` took about one, so it misses the 30-minute aim for those two reasons.
+These times come from the CI run of commit ea25fa0, the first with the model, fsm and flow benches and the two new faults. Its spec group passed all 25 rows. It failed only in its fault check, because the SAR fault did not yet say in its first lines that it is a deliberate test bug, and both new faults were caught there. Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone.
 
 | Bench | Run | Wall time (s) |
 |---|---|---|
-| bands | each corner | 1102 to 1108 |
-| noise | each corner | 2203 to 2224 |
-| codes | each corner | 163 to 164 |
-| settle | tt, ss_1v62_m20, ff_1v98_85 | 795, 860, 816 |
-| supply | tt | 331 |
-| search | tt | 581 |
-| whole | tt, ss_1v62_m20, ff_1v98_85 | 590, 592, 551 |
-| whole | tt, each of 8 samples | 226 to 458 |
-| buffer | each corner | 16 to 23 |
-| prescaler | each corner | 115 to 121 |
+| noise | each corner | 2314 to 2315 |
+| model | tt, ss_1v62_m20, ff_1v98_85 | 1305, 1293, 1264 |
+| bands | each corner | 969 to 993 |
+| settle | tt, ss_1v62_m20, ff_1v98_85 | 720, 778, 911 |
+| search | tt | 621 |
+| whole | tt, ss_1v62_m20, ff_1v98_85 | 589, 586, 257 |
+| whole | tt, each of 8 samples | 204 to 236 |
+| supply | tt | 268 |
+| flow | once | 260 |
+| codes | each corner | 168 to 172 |
+| prescaler | each corner | 117 to 120 |
+| fsm | once | 33 |
+| buffer | each corner | 12 to 16 |
+
+The whole `.ci/run` took 61 minutes, against an aim of 30. The spec group of `lowtrio.toml` took 46 minutes, set by the noise bench (39 minutes a corner), and the fault check 14 minutes, most of it the bank weight slip, which runs the model bench again at every corner (1,013 s). The model bench took about 21 minutes a corner against its aim of 10, because its six transistor runs share the cores with the noise and bands benches. Run alone at tt it takes about 6.6 minutes. The fsm bench (33 s) and the flow (260 s) are within their aims of 2 and 10 minutes.
