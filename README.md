@@ -131,11 +131,11 @@ The phase noise is an estimate from charge injection and .noise at the operating
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join.
 
-The model rows above come from `signoff sim signoff/lowtrio.toml model` at each of the three corners on the committed bench and RTL, and match the CI run of ea25fa0 to the printed digits. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The model's code settling time (7.10, 10.14 and 5.46 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The logic rows come from `tclsh bench/fsm.tcl` and `tclsh flow/cal_fsm.tcl` on the committed RTL. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In a `signoff run --only faults` on the RTL before its datapath was narrowed, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (its patched copy still matches in LVS), and the planted inverted SAR decision gave 970 failures in the FSM testbench. On the committed RTL that patch gives 977 failures in `tclsh bench/fsm.tcl`. The datasheet is `doc/datasheet.rst`.
+The model rows above come from `signoff sim signoff/lowtrio.toml model` at each of the three corners on the committed bench and RTL. A run of `.ci/run` on a clean clone of 72850c4, whose circuits, benches and RTL are those committed, read the same model, logic and flow figures and ended with SIGNOFF PASS. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The model's code settling time (7.10, 10.14 and 5.46 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The logic rows come from `tclsh bench/fsm.tcl` and `tclsh flow/cal_fsm.tcl` on the committed RTL. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (a patched copy still matches in LVS), and the planted inverted SAR decision gave 977 failures in the FSM testbench. The datasheet is `doc/datasheet.rst`.
 
 ### Bench wall times in the CI run
 
-These times come from the CI run of commit ea25fa0, the first with the model, fsm and flow benches and the two new faults. Its spec group passed all 25 rows. It failed only in its fault check, because the SAR fault did not yet say in its first lines that it is a deliberate test bug, and both new faults were caught there. Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone.
+These times come from the CI run of commit ea25fa0, the first with the model, fsm and flow benches and the two new faults. Its spec group passed all 25 rows. It failed only in its fault check, which refused the SAR fault because its first lines did not yet say that it is a deliberate test bug. The bank weight slip and the tail mirror fault were caught there. Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone.
 
 | Bench | Run | Wall time (s) |
 |---|---|---|
