@@ -489,6 +489,66 @@ A rerun of the same prescaler deck in ngspice, with signoff's start-up file and 
 
 The converter was then mended (its PMOS loads widened, see the design failures), and the prescaler bench was run again at the three sign-off corners and the four crossings with ``signoff sim crossings/lowtrio_crossings.toml prescaler``. It divides by 32 at every one of them, as the table below shows (schematic buffer and prescaler, no core). The whole-circuit bench was not run again at this crossing after the mend, so its miss above is the figure before it. The two overlap misses are not mended. They stand in ``signoff/pending``, and the bands still join there.
 
+A first mend of the two overlaps was tried on a copy of commit 3158eb6 in which only ``spice/coil.spice`` was changed, and it is described below. It is not in the design.
+
+Mend tried: bands moved closer in the coil
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both overlaps miss by about 0.7 points at this corner, where the low MIM corner shrinks the bank and the 1.62 V supply shrinks the VTUNE span. At the sign-off corners the band edges keep 1.4% (low edge at ff_1v98_85) and 2.3% (high edge at ss_1v62_m20) of margin. The attempt moves the three modes 0.8% closer to each other in frequency and leaves the core as it is: the low band up by 0.5%, the middle band down by 0.3% and the high band down by 1.1%. The coil becomes Lp = 2.0695 nH (from 2.066), Mps = 0.5263 nH (from 0.556) and Lc = 0.2141 nH (from 0.2244), with Mpc unchanged. An AC run of the coil alone gives half-circuit inductances of 2.596, 2.073 and 1.543 nH in even, expansion and odd mode, against 2.622, 2.061 and 1.510 nH now. Scaling the crossing's bands by those ratios predicted overlaps of 2.20% and 2.10% at this corner.
+
+The copy was built with ``make netlists layout``, and the bands bench was run on it at three corners, each with ``signoff sim crossings/lowtrio_crossings.toml bands --corner CORNER --samples 0 -j 1`` (extracted core, schematic blocks). Every bands row was met at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_1v62_m20_rc_low
+     - ss_1v62_m20
+     - ff_1v98_85
+     - Limit
+   * - band_low_edge
+     - 3.3489 GHz
+     - 3.0997 GHz
+     - 3.3678 GHz
+     - at most 3.40
+   * - band_high_edge
+     - 5.2318 GHz
+     - 5.0507 GHz
+     - 5.3302 GHz
+     - at least 4.99
+   * - overlap_low_mid
+     - 2.223 %
+     - 7.194 %
+     - 3.330 %
+     - at least 2
+   * - overlap_mid_high
+     - 2.083 %
+     - 6.918 %
+     - 3.201 %
+     - at least 2
+   * - fine_covers_step
+     - 2.2525
+     - 1.6347
+     - 2.1605
+     - at least 1
+   * - swing
+     - 1.0373 V
+     - 1.2356 V
+     - 0.9961 V
+     - at least 0.6
+   * - reach_top_channel
+     - 5.157 GHz
+     - 4.9817 GHz
+     - 5.2414 GHz
+     - at least 4.94
+   * - reach_bottom_channel
+     - 3.3851 GHz
+     - 3.1315 GHz
+     - 3.4018 GHz
+     - at most 3.434
+
+The cost is margin at the band edges and on the top channel's reach: the low edge keeps 0.95% at ff_1v98_85, the high edge 1.2% at ss_1v62_m20, and odd mode at code 0 reaches 4.9817 GHz there against 4.94. The bands bench was not run on the copy at tt or at the other three crossings, where ff_1v62_85 had the lowest low edge (3.361 GHz) and would rise to about 3.378 GHz. No other bench (codes, settle, noise, supply, search, whole, model) was run on it, and the model fit's coil inductances (``model/fit.tcl``) were not changed. The change is therefore not taken in: it moves every band figure of the README, the datasheet and this page, and taking it in means running ``.ci/run``, ``make crossings`` and ``make mismatch`` on it and redrawing the datasheet from those runs.
+
 .. list-table::
    :header-rows: 1
 
