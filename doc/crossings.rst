@@ -494,7 +494,7 @@ A first mend of the two overlaps was tried on a copy of commit 3158eb6 in which 
 Mend tried: bands moved closer in the coil
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both overlaps miss by about 0.7 points at this corner, where the low MIM corner shrinks the bank and the 1.62 V supply shrinks the VTUNE span. At the sign-off corners the band edges keep 1.4% (low edge at ff_1v98_85) and 2.3% (high edge at ss_1v62_m20) of margin. The attempt moves the three modes 0.8% closer to each other in frequency and leaves the core as it is: the low band up by 0.5%, the middle band down by 0.3% and the high band down by 1.1%. The coil becomes Lp = 2.0695 nH (from 2.066), Mps = 0.5263 nH (from 0.556) and Lc = 0.2141 nH (from 0.2244), with Mpc unchanged. An AC run of the coil alone gives half-circuit inductances of 2.596, 2.073 and 1.543 nH in even, expansion and odd mode, against 2.622, 2.061 and 1.510 nH now. Scaling the crossing's bands by those ratios predicted overlaps of 2.20% and 2.10% at this corner.
+Both overlaps miss by about 0.7 points at this corner, where the low MIM corner shrinks the bank and the 1.62 V supply shrinks the VTUNE span. At the sign-off corners the band edges keep 1.4% (low edge at ff_1v98_85) and 2.3% (high edge at ss_1v62_m20) of margin, in the README's CI run of commit 4146454 (extracted core). The attempt moves the three modes 0.8% closer to each other in frequency and leaves the core as it is: the low band up by 0.5%, the middle band down by 0.3% and the high band down by 1.1%. The coil becomes Lp = 2.0695 nH (from 2.066), Mps = 0.5263 nH (from 0.556) and Lc = 0.2141 nH (from 0.2244), with Mpc unchanged. An AC run of the coil alone gives half-circuit inductances of 2.596, 2.073 and 1.543 nH in even, expansion and odd mode, against 2.622, 2.061 and 1.510 nH now. Scaling this corner's bands from the crossing run above by the square roots of those ratios predicted overlaps of 2.20% and 2.10%.
 
 The copy was built with ``make netlists layout``, and the bands bench was run on it at three corners, each with ``signoff sim crossings/lowtrio_crossings.toml bands --corner CORNER --samples 0 -j 1`` (extracted core, schematic blocks). Every bands row was met at the three corners:
 
@@ -547,7 +547,7 @@ The copy was built with ``make netlists layout``, and the bands bench was run on
      - 3.4018 GHz
      - at most 3.434
 
-The cost is margin at the band edges and on the top channel's reach: the low edge keeps 0.95% at ff_1v98_85, the high edge 1.2% at ss_1v62_m20, and odd mode at code 0 reaches 4.9817 GHz there against 4.94. The bands bench was not run on the copy at tt or at the other three crossings, where ff_1v62_85 had the lowest low edge (3.361 GHz) and would rise to about 3.378 GHz. No other bench (codes, settle, noise, supply, search, whole, model) was run on it, and the model fit's coil inductances (``model/fit.tcl``) were not changed. The change is therefore not taken in: it moves every band figure of the README, the datasheet and this page, and taking it in means running ``.ci/run``, ``make crossings`` and ``make mismatch`` on it and redrawing the datasheet from those runs.
+The cost, in these runs of the copy, is margin at the band edges and on the top channel's reach: the low edge keeps 0.95% at ff_1v98_85, the high edge 1.2% at ss_1v62_m20, and odd mode at code 0 reaches 4.9817 GHz there against 4.94. The bands bench was not run on the copy at tt or at the other three crossings, where ff_1v62_85 had the lowest low edge (3.361 GHz in the crossing run above), which the same scaling puts at about 3.378 GHz. No other bench (codes, settle, noise, supply, search, whole, model) was run on it, and the model fit's coil inductances (``model/fit.tcl``) were not changed. The change is therefore not taken in: it moves every band figure of the README, the datasheet and this page, and taking it in means running ``.ci/run``, ``make crossings`` and ``make mismatch`` on it and redrawing the datasheet from those runs.
 
 .. list-table::
    :header-rows: 1

@@ -129,7 +129,7 @@ The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It pass
 
 The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In CI the worst band centre is odd mode at tt (-114.65 dBc/Hz), where the tail's share (-115.9 dBc/Hz) exceeds the tank's (-120.8). Everywhere else the tank's own losses dominate (-118.4 to -126.4 dBc/Hz), the core's share lies 7 to 13 dB below the tank's, and the tail's lies 0.3 to 22 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`).
 
-The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in the bands bench, as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
+The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in a `signoff sim` run of the bands bench on a copy (extracted core, schematic blocks), as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
 
 The model rows above come from `signoff sim signoff/lowtrio.toml model` at each of the three corners on the committed bench and RTL. A run of `.ci/run` on a clean clone of 72850c4, whose circuits, benches and RTL are those committed, read the same model, logic and flow figures and ended with SIGNOFF PASS. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The model's code settling time (7.10, 10.14 and 5.46 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The logic rows come from `tclsh bench/fsm.tcl` and `tclsh flow/cal_fsm.tcl` on the committed RTL. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (a patched copy still matches in LVS), and the planted inverted SAR decision gave 977 failures in the FSM testbench. The datasheet is `doc/datasheet.rst`.
 
