@@ -1,6 +1,6 @@
 Lowtrio bands, one mode by sixteen codes at three tune levels
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Sweep timing
@@ -40,7 +40,7 @@ Lowtrio bands, one mode by sixteen codes at three tune levels
 .param mode = 0
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
-+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio
++ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
 * Enable, prescaler off
 ven en_drive 0 pwl(0 0 1n {vdd})

@@ -1,6 +1,6 @@
 Lowtrio bands check, one mode at one code and one tune voltage held from the start
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Point
@@ -13,7 +13,7 @@ Lowtrio bands check, one mode at one code and one tune voltage held from the sta
 .csparam max_step = {max_step}
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
-+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio
++ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
 * Enable, prescaler off
 ven en_drive 0 pwl(0 0 1n {vdd})

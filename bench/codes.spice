@@ -1,6 +1,6 @@
 Lowtrio code settling, odd then even mode, VTUNE at mid supply
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Code schedule, odd mode: 7 from start-up, then 8, 7, 15 and 0 every 30 ns
@@ -10,7 +10,7 @@ Lowtrio code settling, odd then even mode, VTUNE at mid supply
 .param edge = 50p
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
-+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio
++ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
 * Enable, prescaler off, tune at mid supply
 ven en_drive 0 pwl(0 0 1n {vdd})

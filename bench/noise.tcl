@@ -21,6 +21,7 @@ namespace eval noise {
     variable mSpacing 20e-9
     variable charge 2e-15
     variable pulseHalfWidth 2e-12
+    variable maxStep 1e-12
     variable offset 1e6
     variable phases 8
 
@@ -41,11 +42,13 @@ proc noise::deck {template folder mode params} {
 proc noise::injection_params {plan stopTime injected} {
     variable charge
     variable pulseHalfWidth
+    variable maxStep
     set q 0
     if {$injected} {
         set q [format %.6e $charge]
     }
-    set params [dict create t_stop [format %.6e $stopTime] half_width [format %.6e $pulseHalfWidth] q_a1 $q q_m $q]
+    set params [dict create t_stop [format %.6e $stopTime] max_step [format %.6e $maxStep] \
+                    half_width [format %.6e $pulseHalfWidth] q_a1 $q q_m $q]
     set count [dict create a1 0 m 0]
     foreach {time target} $plan {
         dict set params t_${target}_[dict get $count $target] [format %.6e $time]
@@ -156,6 +159,7 @@ proc noise::main {} {
     variable settleTime
     variable spacing
     variable mSpacing
+    variable maxStep
     variable offset
     variable phases
     variable modes
@@ -169,10 +173,14 @@ proc noise::main {} {
     if {[info exists env(SIGNOFF_M_SPACING)] && $env(SIGNOFF_M_SPACING) ne ""} {
         set mSpacing [decks::seconds $env(SIGNOFF_M_SPACING)]
     }
+    if {[info exists env(SIGNOFF_MAX_STEP)] && $env(SIGNOFF_MAX_STEP) ne ""} {
+        set maxStep [decks::seconds $env(SIGNOFF_MAX_STEP)]
+    }
     set folder $env(SIGNOFF_DIR)
     set mStart [expr {$settleTime + $phases * $spacing}]
     set stopTime [expr {$mStart + $phases * $mSpacing}]
     puts [format "m_spacing_ns = %.1f" [expr {$mSpacing * 1e9}]]
+    puts [format "max_step_ps = %.2f" [expr {$maxStep * 1e12}]]
     puts [format "t_stop_ns = %.1f" [expr {$stopTime * 1e9}]]
     flush stdout
 

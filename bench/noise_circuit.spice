@@ -1,7 +1,7 @@
 * Whole circuit at code 8 and mid tune for the noise benches
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
-+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio
++ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
 * Enable, prescaler off
 ven en_drive 0 pwl(0 0 1n {vdd})

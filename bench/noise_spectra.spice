@@ -1,6 +1,6 @@
 Lowtrio noise estimate, .noise at the operating point referred to A1 and M
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Mode: 0 even, 1 expansion, 2 odd

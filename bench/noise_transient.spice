@@ -1,6 +1,6 @@
 Lowtrio noise estimate, transient with charge injected at A1 and M
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Mode: 0 even, 1 expansion, 2 odd
@@ -28,7 +28,9 @@ Lowtrio noise estimate, transient with charge injected at A1 and M
 .param t_m_6 = 66n
 .param t_m_7 = 67n
 .param t_stop = 100n
+.param max_step = 1p
 .csparam t_stop = {t_stop}
+.csparam max_step = {max_step}
 .csparam pair_a2 = {mode != 1}
 
 * Triangles of charge q at each time
@@ -54,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.a1) v(x1.a2) v(x1.b1)
-tran 1p $&t_stop 0 1p
+tran 1p $&t_stop 0 $&max_step
 
 * A1 against the node that swings opposite it, A2 in even and odd mode, B1 in expansion
 let tank = v(x1.a1) - pair_a2 * v(x1.a2) - (1 - pair_a2) * v(x1.b1)

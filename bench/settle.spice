@@ -1,13 +1,13 @@
 Lowtrio settling after enable and after each of the six mode changes
 
-.include ../spice/lowtrio.spice
+.include vco.spice
 .include fixture.spice
 
 * Enable at 10 ns in even mode, then expansion, odd, even, odd, expansion, even every 80 ns
 .param edge = 100p
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
-+ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio
++ code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
 * Enable, prescaler off, code 8, tune at mid supply
 ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})

@@ -103,7 +103,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of commit 4146454, whose circuits are unchanged since. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on the committed bench and RTL, and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The routed FSM has 997 cells, within its budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of commit 4146454, whose circuits are unchanged since. The benches that hold PRESC_EN low have since left out the idle prescaler stages behind its CML divider (``bench/vco.spice``). In ``signoff sim`` runs at tt that moved the band edges by 0.1 MHz and each overlap by at most 0.003 points, and changed the noise estimate only through the tail's share, as the README describes. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on the committed bench and RTL, and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1

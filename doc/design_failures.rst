@@ -63,3 +63,8 @@ Model testbench left the counters unknown
 -----------------------------------------
 
 The first model testbench declared its reset low at time zero. The FSM saw no falling edge of the reset, and its PRESC-domain counters, which are reset only asynchronously, stayed unknown while PRESC was still. The testbench now drives the reset low as an edge at time zero.
+
+Sign-off run past the two hours of CI
+-------------------------------------
+
+On a slower machine the CI run of the full specification did not finish within its 120 minutes, and the noise bench at tt still had no value after 90. Every bench that holds PRESC_EN low carried the prescaler's level converter and four TSPC stages, 77 idle transistors of the 204 in the run, and ngspice evaluates an idle transistor as often as a busy one. In one 90 ns run of the settle deck at tt, leaving out the TSPC stages alone cut the analysis time from 57 to 35 s, with the settled frequency unchanged (3.46842 against 3.46841 GHz). The bands, model, noise, codes and settle benches now simulate ``lowtrio_vco`` from ``bench/vco.spice``, which keeps the CML divider as the buffer's load and leaves out the stages behind it, and ``tests/vco.test`` checks that every other line matches the macro top. At tt a noise reference run then took 395 s against 1,200 s, on a machine carrying six and seven ngspice runs respectively. In those two runs (``signoff sim signoff/lowtrio.toml noise --corner tt``) the carrier frequencies agreed to five digits, the tank's share of the phase noise moved by 0.03 dB or less and h_rms at A1 by 0.4% or less, while the tail's share moved by up to 31 dB, which is the numerical floor of the sensitivity at M that stays open in ``signoff/pending``. A 2 ps maximum step in the noise runs was also tried. It doubled h_rms at A1 in every mode at tt (9.5e11 against 4.5e11 in even mode) and raised pn_worst to -105.83 dBc/Hz, so the noise runs keep 1 ps, which the bench prints as ``max_step_ps``.

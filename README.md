@@ -82,7 +82,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-The transistor figures below come from the CI run of `.ci/run` on a clean clone of commit 4146454 (2026-12-23), whose circuits the later commits leave unchanged, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The transistor figures below come from the CI run of `.ci/run` on a clean clone of commit 4146454 (2026-12-23), whose circuits the later commits leave unchanged, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V giv
 
 The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It passes DRC in KLayout and in Magic and matches its schematic in LVS, and its merged extraction holds 144 devices and 413 capacitances. signoff puts 2,826 fF of wiring on the whole core (`lowtrio_core.wiring_fF`), and the core bench finds 151.5 to 157.8 fF on the four tank nodes. That is well above the 70 fF a node that the plan allowed, because the 175 fF fixed capacitor of each bank quarter was removed and the drawn wiring now takes its place (see the design review, T3). The two calibration-reach rows above, which set that budget, are met. The planted missing via is caught by LVS.
 
-The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In CI the worst band centre is odd mode at tt (-114.65 dBc/Hz), where the tail's share (-115.9 dBc/Hz) exceeds the tank's (-120.8). Everywhere else the tank's own losses dominate (-118.4 to -126.4 dBc/Hz), the core's share lies 7 to 13 dB below the tank's, and the tail's lies 0.3 to 22 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`).
+The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In CI the worst band centre is odd mode at tt (-114.65 dBc/Hz), where the tail's share (-115.9 dBc/Hz) exceeds the tank's (-120.8). Everywhere else the tank's own losses dominate (-118.4 to -126.4 dBc/Hz), the core's share lies 7 to 13 dB below the tank's, and the tail's lies 0.3 to 22 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`). Two `signoff sim` runs of the noise bench at tt whose circuits differ only in the idle prescaler stages (see `doc/design_failures.rst`) agree on the tank's share within 0.03 dB, but put the tail's share 17 to 31 dB apart and the worst band centre at -114.64 dBc/Hz (odd) and -110.73 dBc/Hz (expansion).
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in a `signoff sim` run of the bands bench on a copy (extracted core, schematic blocks), as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
 
