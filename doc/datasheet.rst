@@ -103,7 +103,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. The transistor figures of the band, noise, supply, settling, search, whole-circuit, buffer and prescaler rows come from the CI run of commit 4146454, whose circuits are unchanged since. The benches that hold PRESC_EN low have since left out the idle prescaler stages behind its CML divider (``bench/vco.spice``). In ``signoff sim`` runs at tt that moved the band edges by 0.1 MHz and each overlap by at most 0.003 points, and changed the noise estimate only through the tail's share, as the README describes. The model figures come from ``signoff sim signoff/lowtrio.toml model`` at each corner on the committed bench and RTL, and the logic figures from ``tclsh bench/fsm.tcl`` and ``tclsh flow/cal_fsm.tcl`` on the committed RTL. The routed FSM has 997 cells, within its budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit fdb4a9b, which ended with SIGNOFF PASS on both configurations. In that commit the benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - extracted
      - bands, CI run
    * - Overlap, low and middle
-     - 2.49% (ff)
+     - 2.48% (ff)
      -
      -
      - at least 2
@@ -159,8 +159,8 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - bands, CI run
    * - Phase noise at 1 MHz, worst band centre (estimate)
      -
-     - -114.65 dBc/Hz
-     - -114.65 dBc/Hz (tt)
+     - -110.73 dBc/Hz
+     - -110.73 dBc/Hz (tt)
      - at most -102
      - extracted
      - noise, CI run
@@ -174,38 +174,38 @@ Each figure names its source and the run that made it. "Extracted" means the dra
    * - Swing to 90% after enable or a mode change
      -
      -
-     - 14.0 ns (ss)
+     - 15.0 ns (ss)
      - at most 50
      - extracted
      - settle, CI run
    * - Code settling to 0.1%
-     - 5.46 ns (ff)
-     - 7.02 ns
-     - 9.99 ns (ss)
+     - 5.53 ns (ff)
+     - 6.94 ns
+     - 10.00 ns (ss)
      - at most 15
      - extracted
      - codes, CI run
    * - Calibration residual before fine tuning
      -
-     - 0.649%
-     - 0.815% (ff)
+     - 0.651%
+     - 0.816% (ff)
      - at most 1
      - model
-     - model, signoff sim at each corner
+     - model, CI run
    * - Model against transistors, worst check point
      -
-     - 0.571%
-     - 0.685% (ff)
+     - 0.573%
+     - 0.684% (ff)
      - at most 1
      - model against extracted
-     - model, signoff sim at each corner
+     - model, CI run
    * - Wrong modes of the band-centre searches
      -
      - 0
      - 0 (every corner)
      - 0
      - model
-     - model, signoff sim at each corner
+     - model, CI run
    * - Wrong modes on transistors
      -
      - 0
@@ -219,35 +219,35 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      -
      - 0
      - RTL with the model
-     - fsm, tclsh bench/fsm.tcl
+     - fsm, CI run
    * - Outputs unknown after reset
      -
      - 0
      -
      - 0
      - RTL
-     - fsm, tclsh bench/fsm.tcl
+     - fsm, CI run
    * - FSM setup slack, slow and fast, 5% derate
      - 2.13 ns
      -
      -
      - at least 0
      - routed
-     - flow, tclsh flow/cal_fsm.tcl
+     - flow, CI run
    * - FSM hold slack, slow and fast, 5% derate
      - 0.104 ns
      -
      -
      - at least 0
      - routed
-     - flow, tclsh flow/cal_fsm.tcl
+     - flow, CI run
    * - Router violations
      -
      - 0
      -
      - 0
      - routed
-     - flow, tclsh flow/cal_fsm.tcl
+     - flow, CI run
    * - Core area
      -
      - 67,392 um2
@@ -261,7 +261,7 @@ Bands
 
 .. image:: bands.png
 
-The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of ``.ci/run`` on a clean clone of ea25fa0, which read the same figures as the CI run).
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of fdb4a9b).
 
 Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
 
@@ -324,29 +324,29 @@ The phase noise is an estimate, because ngspice has no periodic noise analysis. 
      - Core, dBc/Hz
      - Tail, dBc/Hz
    * - low, 3.47 GHz
-     - -124.7
+     - -118.4
      - -125.1
-     - -136.7
-     - -139.9
+     - -136.6
+     - -119.6
    * - middle, 4.02 GHz
-     - -121.8
+     - -110.7
      - -122.1
      - -134.4
-     - -142.0
+     - -111.1
    * - high, 4.69 GHz
-     - -114.7
+     - -120.3
      - -120.8
      - -133.3
-     - -115.9
+     - -132.5
 
-The tail's share is the least certain part of the estimate, because the sensitivity at M still changes by more than 20% when the spacing of its injections doubles (design review, T4).
+The tail's share is the least certain part of the estimate, because the sensitivity at M still changes by more than 20% when the spacing of its injections doubles (design review, T4). Two runs at tt whose circuits differ only in idle devices put the tail's share 17 to 31 dB apart, while the tank's share agreed within 0.03 dB.
 
 Calibration
 -----------
 
 .. image:: calibration.png
 
-The residual error after the full search at WINDOW = 10, before fine tuning, over a 5 MHz grid from 3.40 to 4.99 GHz and the channels of ``tests/cases/channels.txt`` (model with the FSM RTL, model bench at each corner, drawn by ``doc/plots/calibration.tcl``). No channel ends with FAIL.
+The residual error after the full search at WINDOW = 10, before fine tuning, over a 5 MHz grid from 3.40 to 4.99 GHz and the channels of ``tests/cases/channels.txt`` (model with the FSM RTL, model bench of the CI run at each corner, drawn by ``doc/plots/calibration.tcl``). No channel ends with FAIL.
 
 The FSM measures the middle band at code 8, then the neighbour band on the target's side, and keeps the nearer. It then sets CODE by successive approximation from the MSB, keeping a bit while the count is above TARGET, measures the neighbouring code and keeps the nearer. DONE rises and PRESC_EN falls. FAIL rises with DONE when the kept count is zero, or when the final code and its neighbour lie on one side of TARGET and the kept count is more than two of their code steps from it. Each count starts two reference cycles (62.5 ns) after the code or mode change before it, longer than the code settling time.
 

@@ -82,23 +82,23 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-The transistor figures below come from the CI run of `.ci/run` on a clean clone of commit 4146454 (2026-12-23), whose circuits the later commits leave unchanged, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The figures below come from a run of `.ci/run` on a clean clone of commit fdb4a9b (2026-12-24), which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml` and ended with SIGNOFF PASS on both. The later commits change only documents and bench time-outs. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
 | band_low_edge | bands.f_min_ghz | 3.351 GHz | ff_1v98_85 | at most 3.40 | extracted | CI run |
 | band_high_edge | bands.f_max_ghz | 5.106 GHz | ss_1v62_m20 | at least 4.99 | extracted | CI run |
-| overlap_low_mid | bands.overlap_low_mid_pct | 2.49% | ff_1v98_85 | at least 2 | extracted | CI run |
+| overlap_low_mid | bands.overlap_low_mid_pct | 2.48% | ff_1v98_85 | at least 2 | extracted | CI run |
 | overlap_mid_high | bands.overlap_mid_high_pct | 2.40% | ff_1v98_85 | at least 2 | extracted | CI run |
 | fine_covers_step | bands.fine_over_step | 1.63 | ss_1v62_m20 | at least 1 | extracted | CI run |
 | swing | bands.swing_min_vpp | 0.978 Vpp | ff_1v98_85 | at least 0.6 | extracted | CI run |
 | reach_top_channel (own row) | bands.odd_code0_mid_ghz | 5.037 GHz | ss_1v62_m20 | at least 4.94 | extracted | CI run |
 | reach_bottom_channel (own row) | bands.even_code15_mid_ghz | 3.384 GHz | ff_1v98_85 | at most 3.434 | extracted | CI run |
-| code_settling (own row) | codes.settle_ns | 9.99 ns | ss_1v62_m20 | at most 15 | extracted | CI run |
-| phase_noise (estimate) | noise.pn_worst_dbc | -114.65 dBc/Hz | tt | at most -102 | extracted | CI run |
-| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -114.65 dBc/Hz | tt | at most -108, stretch | extracted | CI run |
+| code_settling (own row) | codes.settle_ns | 10.00 ns | ss_1v62_m20 | at most 15 | extracted | CI run |
+| phase_noise (estimate) | noise.pn_worst_dbc | -110.73 dBc/Hz | tt | at most -102 | extracted | CI run |
+| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -110.73 dBc/Hz | tt | at most -108, stretch | extracted | CI run |
 | supply_current | supply.idd_max_ma | 6.52 mA | tt | at most 8 | extracted | CI run |
-| settling | settle.t90_max_ns | 14.0 ns | ss_1v62_m20 | at most 50 | extracted | CI run |
+| settling | settle.t90_max_ns | 15.0 ns | ss_1v62_m20 | at most 50 | extracted | CI run |
 | search_tt | search.wrong_modes | 0 | tt | at most 0 | extracted | CI run |
 | whole_modes | whole.modes_dividing | 3 | every corner | at least 3 | extracted | CI run |
 | whole_modes_mismatch | whole.modes_dividing | 3 in each of 8 samples | tt | at least 3 | extracted | CI run |
@@ -106,14 +106,14 @@ The transistor figures below come from the CI run of `.ci/run` on a clean clone 
 | prescaler_top_ratio (own row) | prescaler.ratio_5g6 | 32.000 | every corner | 31.84 to 32.16 | schematic | CI run |
 | core_modes (lowtrio_core.toml) | core.modes_oscillating | 3 | every corner | at least 3 | extracted | CI run |
 | core_area (stretch) | lowtrio_core.area_um2 | 67,392 um2 | | reported | extracted | CI run |
-| calibration | model.cal_error_pct | 0.815% | ff_1v98_85 | at most 1 | model with the FSM RTL | model bench, signoff sim at each corner |
-| model_agreement | model.freq_error_pct | 0.685% | ff_1v98_85 | at most 1 | model against extracted | model bench, signoff sim at each corner |
-| search_model | model.search_wrong_modes | 0 | every corner | at most 0 | model with the FSM RTL | model bench, signoff sim at each corner |
-| fsm_bench | fsm.failures | 0 of 6,945 checks | | at most 0 | RTL with the model | tclsh bench/fsm.tcl |
-| fsm_reset | fsm.unknown_outputs | 0 | | at most 0 | RTL | tclsh bench/fsm.tcl |
-| fsm_setup_slack | flow.setup_slack_ns | 2.13 ns | slow | at least 0 | routed | tclsh flow/cal_fsm.tcl |
-| fsm_hold_slack | flow.hold_slack_ns | 0.104 ns | fast | at least 0 | routed | tclsh flow/cal_fsm.tcl |
-| fsm_routed | flow.route_violations | 0 | | at most 0 | routed | tclsh flow/cal_fsm.tcl |
+| calibration | model.cal_error_pct | 0.816% | ff_1v98_85 | at most 1 | model with the FSM RTL | CI run |
+| model_agreement | model.freq_error_pct | 0.684% | ff_1v98_85 | at most 1 | model against extracted | CI run |
+| search_model | model.search_wrong_modes | 0 | every corner | at most 0 | model with the FSM RTL | CI run |
+| fsm_bench | fsm.failures | 0 of 6,945 checks | | at most 0 | RTL with the model | CI run |
+| fsm_reset | fsm.unknown_outputs | 0 | | at most 0 | RTL | CI run |
+| fsm_setup_slack | flow.setup_slack_ns | 2.13 ns | slow | at least 0 | routed | CI run |
+| fsm_hold_slack | flow.hold_slack_ns | 0.104 ns | fast | at least 0 | routed | CI run |
+| fsm_routed | flow.route_violations | 0 | | at most 0 | routed | CI run |
 
 The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.2 V (extracted):
 
@@ -127,30 +127,31 @@ At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V giv
 
 The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It passes DRC in KLayout and in Magic and matches its schematic in LVS, and its merged extraction holds 144 devices and 413 capacitances. signoff puts 2,826 fF of wiring on the whole core (`lowtrio_core.wiring_fF`), and the core bench finds 151.5 to 157.8 fF on the four tank nodes. That is well above the 70 fF a node that the plan allowed, because the 175 fF fixed capacitor of each bank quarter was removed and the drawn wiring now takes its place (see the design review, T3). The two calibration-reach rows above, which set that budget, are met. The planted missing via is caught by LVS.
 
-The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In CI the worst band centre is odd mode at tt (-114.65 dBc/Hz), where the tail's share (-115.9 dBc/Hz) exceeds the tank's (-120.8). Everywhere else the tank's own losses dominate (-118.4 to -126.4 dBc/Hz), the core's share lies 7 to 13 dB below the tank's, and the tail's lies 0.3 to 22 dB below it. The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`). Two `signoff sim` runs of the noise bench at tt whose circuits differ only in the idle prescaler stages (see `doc/design_failures.rst`) agree on the tank's share within 0.03 dB, but put the tail's share 17 to 31 dB apart and the worst band centre at -114.64 dBc/Hz (odd) and -110.73 dBc/Hz (expansion).
+The phase noise is an estimate from charge injection and .noise at the operating point, which ngspice offers in place of a periodic noise analysis. In the CI run the worst band centre is expansion mode at tt (-110.73 dBc/Hz), where the tail's share (-111.1 dBc/Hz) lies 11 dB above the tank's (-122.1). The tail's share also exceeds the tank's in even mode at tt and ss_1v62_m20, and lies 0.8 to 22 dB below it at the other six band centres. The tank's share is -115.3 to -126.3 dBc/Hz over the nine band centres, and the core's lies 7 to 13 dB below it. The noise runs use a 1 ps maximum step (`max_step_ps`). The tail's share is the least certain part, because the sensitivity at the centre tap M still moves by more than 20% when the spacing of its injections doubles, from numerical noise between the injected and reference runs (open in `signoff/pending`). Two `signoff sim` runs of the noise bench at tt whose circuits differ only in the idle prescaler stages (see `doc/design_failures.rst`) agree on the tank's share within 0.03 dB, but put the tail's share 17 to 31 dB apart and the worst band centre at -114.64 dBc/Hz (odd) and -110.73 dBc/Hz (expansion).
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`. At slow transistors with low R and C, both overlaps fall to 1.3 to 1.4% (open in `signoff/pending`), while the bands still join. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in a `signoff sim` run of the bands bench on a copy (extracted core, schematic blocks), as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
 
-The model rows above come from `signoff sim signoff/lowtrio.toml model` at each of the three corners on the committed bench and RTL. A run of `.ci/run` on a clean clone of 72850c4, whose circuits, benches and RTL are those committed, read the same model, logic and flow figures and ended with SIGNOFF PASS. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.034% at tt. The model's code settling time (7.10, 10.14 and 5.46 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The logic rows come from `tclsh bench/fsm.tcl` and `tclsh flow/cal_fsm.tcl` on the committed RTL. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (a patched copy still matches in LVS), and the planted inverted SAR decision gave 977 failures in the FSM testbench. The datasheet is `doc/datasheet.rst`.
+The model, logic and flow rows come from the same CI run. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, whose bias against a 1.25 ps run was 0.033 to 0.036% over the three corners. The model's code settling time (7.03, 10.09 and 5.57 ns in even mode at tt, ss_1v62_m20 and ff_1v98_85) matches that of its transistor runs to 0.01 ns, and the FSM waits 62.5 ns before each count. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.76 to 4.73% over the three corners (a patched copy still matches in LVS), the planted inverted SAR decision gave 977 failures in the FSM testbench, and the planted tail mirror ratio raised the supply current to 8.37 mA against its limit of 8. The datasheet is `doc/datasheet.rst`.
 
 ### Bench wall times in the CI run
 
-These times come from the CI run of commit ea25fa0, the first with the model, fsm and flow benches and the two new faults. Its spec group passed all 25 rows. It failed only in its fault check, which refused the SAR fault because its first lines did not yet say that it is a deliberate test bug. The bank weight slip and the tail mirror fault were caught there. Every bench of a `signoff run` shares the 8 cores, so a bench takes longer there than alone.
+These times come from the CI run of fdb4a9b named above, on a machine of 8 cores. signoff runs eight benches at a time, and each command bench (bands, noise, model, search) runs up to three ngspice processes, so about twenty processes share the cores for the first hour and each bench takes several times as long as it does alone.
 
 | Bench | Run | Wall time (s) |
 |---|---|---|
-| noise | each corner | 2314 to 2315 |
-| model | tt, ss_1v62_m20, ff_1v98_85 | 1305, 1293, 1264 |
-| bands | each corner | 969 to 993 |
-| settle | tt, ss_1v62_m20, ff_1v98_85 | 720, 778, 911 |
-| search | tt | 621 |
-| whole | tt, ss_1v62_m20, ff_1v98_85 | 589, 586, 257 |
-| whole | tt, each of 8 samples | 204 to 236 |
-| supply | tt | 268 |
-| flow | once | 260 |
-| codes | each corner | 168 to 172 |
-| prescaler | each corner | 117 to 120 |
-| fsm | once | 33 |
-| buffer | each corner | 12 to 16 |
+| noise | each corner | 3601 to 3640 |
+| model | tt, ss_1v62_m20, ff_1v98_85 | 2146, 2120, 2092 |
+| search | tt | 1592 |
+| bands | each corner | 1534 to 1563 |
+| whole | tt, ss_1v62_m20, ff_1v98_85 | 1378, 683, 674 |
+| whole | tt, each of 8 samples | 563 to 809 |
+| settle | tt, ss_1v62_m20, ff_1v98_85 | 1261, 1175, 1285 |
+| supply | tt | 915 |
+| flow | once | 520 |
+| prescaler | each corner | 245 to 270 |
+| codes | each corner | 181 to 227 |
+| fsm | once | 97 |
+| buffer | each corner | 21 to 46 |
+| core (`lowtrio_core.toml`) | each corner | 59 to 61 |
 
-The whole `.ci/run` took 61 minutes, against an aim of 30. The spec group of `lowtrio.toml` took 46 minutes, set by the noise bench (39 minutes a corner), and the fault check 14 minutes, most of it the bank weight slip, which runs the model bench again at every corner (1,013 s). The model bench took about 21 minutes a corner against its aim of 10, because its six transistor runs share the cores with the noise and bands benches. Run alone at tt it takes about 6.6 minutes. The fsm bench (33 s) and the flow (260 s) are within their aims of 2 and 10 minutes.
+The whole `.ci/run` took 104 minutes, against an aim of 30 and a limit of 120. The spec group of `lowtrio.toml` took 82 minutes and its fault check 19 minutes, most of it the bank weight slip, which runs the model bench again at every corner. The noise bench sets the spec group's length, because each corner needs a reference run and then an injection run, each 260 ns at a 1 ps step. In `signoff sim` runs at tt with at most ten ngspice processes on the same machine, the noise bench took 13 minutes, the model bench 8.5 minutes (against its aim of 10) and the bands bench 5.7 minutes. The bands bench had taken 19 minutes there before the idle prescaler stages were left out (see `doc/design_failures.rst`). The earlier CI run of ea25fa0, on a faster machine, took 61 minutes in all. The fsm bench (97 s) and the flow (520 s) are within their aims of 2 and 10 minutes. Each bench's time-out in `signoff/lowtrio.toml` allows at least about 1.5 times its time in this run.
