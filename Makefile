@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
 CONFIG := signoff/lowtrio.toml
 
-.PHONY: all netlists core layout plot main test crossings mismatch model-params pushing datasheet clean
+.PHONY: all netlists core layout plot main test crossings mismatch model-params pushing datasheet noise-convergence clean
 
 all: netlists layout main
 
@@ -36,7 +36,7 @@ build/layout/lowtrio_core.gds: $(wildcard layout/*.tcl)
 	$(MAGIC) layout/lowtrio_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
-build/layout/lowtrio_core.spice: build/layout/lowtrio_core.gds build/core/lowtrio_core.spice layout/extract.tcl layout/merge.tcl
+build/layout/lowtrio_core.spice: build/layout/lowtrio_core.gds build/core/lowtrio_core.spice layout/extract.tcl layout/merge.tcl bench/netlist.tcl
 	rm -f build/layout/lowtrio_core.flat.spice $@
 	$(MAGIC) layout/extract.tcl </dev/null > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@test -s build/layout/lowtrio_core.flat.spice || { echo "magic wrote no extraction, see build/layout/extract.log"; exit 1; }
@@ -125,3 +125,8 @@ pushing: netlists layout
 datasheet: plot
 	tclsh doc/plots/bands.tcl $(RUN)
 	tclsh doc/plots/calibration.tcl $(RUN)
+
+# Convergence record of the phase-noise estimate at tt, outside CI
+noise-convergence: netlists layout
+	@mkdir -p build/noise-convergence
+	tclsh bench/noise_convergence.tcl tt build/noise-convergence

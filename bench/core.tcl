@@ -1,6 +1,7 @@
 # Oscillating modes of the core run
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval core {
     # Segments of core.spice: mode, swinging pair, start of its 80 ns
@@ -43,29 +44,9 @@ proc core::read_stretch {times values stop} {
 # Sums the capacitors of the lowtrio_core subcircuit in a netlist that touch
 # a tank port. A capacitor between two tank ports counts for both.
 proc core::tank_wiring {path} {
-    if {![file readable $path]} {
-        error "netlist $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    set inside 0
-    set found 0
     set totals [dict create A1 0.0 A2 0.0 B1 0.0 B2 0.0]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $words 1]] eq "lowtrio_core"}]
-            set found [expr {$found || $inside}]
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![string match c* $first]} {
+    foreach words [lindex [netlist::subckt $path lowtrio_core] 1] {
+        if {![string match -nocase c* [lindex $words 0]]} {
             continue
         }
         lassign $words name nodeA nodeB value
@@ -79,9 +60,6 @@ proc core::tank_wiring {path} {
                 dict set totals $node [expr {[dict get $totals $node] + $femto}]
             }
         }
-    }
-    if {!$found} {
-        error "$path holds no subcircuit lowtrio_core"
     }
     return $totals
 }

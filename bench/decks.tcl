@@ -11,8 +11,9 @@ namespace eval decks {
 #
 # The title line is kept, the kit header and cell netlists that signoff
 # made are included after it, relative includes are made absolute, and
-# each .param line named in params is given its new value.
-proc decks::prepare {template folder params} {
+# each .param line named in params is given its new value. Includes named
+# in local point into the run folder, where the bench writes them.
+proc decks::prepare {template folder params {local {}}} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -27,7 +28,8 @@ proc decks::prepare {template folder params} {
     set seen {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            set line ".include [file normalize [file join $base $path]]"
+            set root [expr {$path in $local ? $folder : $base}]
+            set line ".include [file normalize [file join $root $path]]"
         } elseif {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $params $name]} {
             set line ".param $name = [dict get $params $name]"
             lappend seen $name
@@ -52,13 +54,21 @@ proc decks::label {deck} {
     return [file join [file tail [file dirname $deck]] [file tail $deck]]
 }
 
-# Start one ngspice run in the folder of its deck, its output streamed into its log
+# Start one ngspice run in the folder of its deck, its output streamed into
+# its log and its CPU time written beside it (DECK.cpu)
 proc decks::start {deck} {
     variable active
     set command [list ngspice -b [file tail $deck]]
     if {[auto_execok stdbuf] ne ""} {
         set command [linsert $command 0 stdbuf -oL]
     }
+
+    # GNU time writes the run's user and system seconds beside its deck
+    set timer [auto_execok time]
+    if {$timer eq ""} {
+        error "GNU time is not installed, and each run's CPU time needs it"
+    }
+    set command [list {*}$timer -o [file rootname [file tail $deck]].cpu -f "%U %S" {*}$command]
     set log [open [file rootname $deck].log w]
     set here [pwd]
     cd [file dirname $deck]

@@ -15,7 +15,12 @@ proc measure::read_waves {path {minimum 2}} {
         error "waveform file $path has no header of vector names"
     }
     set columns [llength $names]
+
+    # A repeated name, such as the scale that wrdata of every vector writes
+    # again, keeps its first column
+    set keep {}
     foreach name $names {
+        lappend keep [expr {![info exists data($name)]}]
         set data($name) {}
     }
     set lineNumber 1
@@ -29,12 +34,14 @@ proc measure::read_waves {path {minimum 2}} {
             close $channel
             error "waveform file $path, line $lineNumber: [llength $fields] fields, $columns expected"
         }
-        foreach name $names value $fields {
+        foreach name $names value $fields first $keep {
             if {![string is double -strict $value]} {
                 close $channel
                 error "waveform file $path, line $lineNumber: '$value' is not a number"
             }
-            lappend data($name) $value
+            if {$first} {
+                lappend data($name) $value
+            }
         }
     }
     close $channel
@@ -90,6 +97,68 @@ proc measure::frequency {times values start stop {level 0.0}} {
     }
     set span [expr {[lindex $crossings end] - [lindex $crossings 0]}]
     return [expr {($count - 1) / $span}]
+}
+
+# Mean of one wave over a window
+proc measure::mean {times values start stop} {
+    lassign [measure::window $times $values $start $stop] windowTimes windowValues
+    if {[llength $windowValues] == 0} {
+        error "no samples between $start and $stop s"
+    }
+    set total 0.0
+    foreach value $windowValues {
+        set total [expr {$total + $value}]
+    }
+    return [expr {$total / [llength $windowValues]}]
+}
+
+# Time-weighted mean over whole carrier periods inside a window
+#
+# The window is cut to its first and last rising crossings of the carrier,
+# so that a ripple at the carrier averages out, and the samples, whose
+# steps differ in length, are weighted by time (trapezoids).
+proc measure::period_mean {times values carrier start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] != [llength $carrier]} {
+        error "time, value and carrier lists differ in length"
+    }
+    lassign [measure::window $times $carrier $start $stop] windowTimes windowCarrier
+    set crossings [measure::rising_crossings $windowTimes $windowCarrier]
+    if {[llength $crossings] < 2} {
+        error "fewer than two rising crossings of the carrier between $start and $stop s"
+    }
+    set first [lindex $crossings 0]
+    set last [lindex $crossings end]
+
+    # Samples strictly between the crossings, and the value interpolated at each
+    set spanTimes {}
+    set spanValues {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            foreach edge [list $first $last] {
+                if {$t0 < $edge && $t >= $edge} {
+                    lappend spanTimes $edge
+                    lappend spanValues [expr {$v0 + ($v - $v0) * ($edge - $t0) / ($t - $t0)}]
+                }
+            }
+        }
+        if {$t > $first && $t < $last} {
+            lappend spanTimes $t
+            lappend spanValues $v
+        }
+        set previous [list $t $v]
+    }
+    set area 0.0
+    foreach t0 [lrange $spanTimes 0 end-1] t1 [lrange $spanTimes 1 end] \
+            v0 [lrange $spanValues 0 end-1] v1 [lrange $spanValues 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set length [expr {[lindex $spanTimes end] - [lindex $spanTimes 0]}]
+    if {!($length > 0.0)} {
+        error "no samples between the crossings at $first and $last s"
+    }
+    return [expr {$area / $length}]
 }
 
 # Peak-to-peak value inside a window

@@ -3,8 +3,10 @@
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
 + code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
-* Enable, prescaler off
-ven en_drive 0 pwl(0 0 1n {vdd})
+* Enable held high, prescaler off
+* EN is high at the operating point, so that .noise sees the tail and the
+* pairs biased and the transients start with every bias settled.
+ven en_drive 0 {vdd}
 ren en_drive en 200
 vlow line_low 0 0
 vhigh line_high 0 {vdd}
@@ -30,3 +32,12 @@ vexp exp_drive 0 {vdd * (mode == 1)}
 rexp exp_drive sw_exp 200
 vodd odd_drive 0 {vdd * (mode == 2)}
 rodd odd_drive sw_odd 200
+
+* Deterministic start
+* A current pulse starts the tank and another the divider load, in place
+* of the fixture's seeded noise, which a run pair must not carry: a trrandom
+* source can stop updating in one run and not in the other. Every corner
+* sits at least 10 ps off the 25 ps grid of that noise, so that the drift
+* deck, which adds it, keeps it updating.
+ikick 0 x1.a1 pwl(0 0 0.51n 0 0.515n 1m 0.535n 1m 0.54n 0)
+ikick_load xload.mn xload.mp pwl(0 0 0.51n 0 0.515n 20u 0.535n 20u 0.54n 0)

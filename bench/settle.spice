@@ -5,6 +5,7 @@ Lowtrio settling after enable and after each of the six mode changes
 
 * Enable at 10 ns in even mode, then expansion, odd, even, odd, expansion, even every 80 ns
 .param edge = 100p
+.csparam enable_high = {vdd}
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
 + code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
@@ -44,10 +45,19 @@ rodd odd_drive sw_odd 200
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1.a1) v(x1.a2) v(x1.b1)
+save v(x1.a1) v(x1.a2) v(x1.b1) v(x1.xtail.gate)
 tran 2p 570n 0 5p
 let a1_a2 = v(x1.a1) - v(x1.a2)
 let a1_b1 = v(x1.a1) - v(x1.b1)
-wrdata settle.txt a1_a2 a1_b1
+let tail_gate = v(x1.xtail.gate)
+wrdata settle.txt a1_a2 a1_b1 tail_gate
+
+* Take the settled tail gate from the operating point with EN held high
+* The gate filter takes tens of microseconds, so the end of the run would
+* still carry any kick that the enable left on the gate.
+alter @ven[pwl] = [ 0 $&enable_high 1 $&enable_high ]
+op
+let tail_gate = v(x1.xtail.gate)
+wrdata settle_op.txt tail_gate
 .endc
 .end

@@ -31,3 +31,11 @@ for {set index 0} {$index < [llength $events] / 3} {incr index} {
     set previous $mode
 }
 puts [format "t90_max_ns = %.2f" [expr {[lindex [measure::worst $settles max] 0] * 1e9}]]
+
+# Compare the tail gate 50 ns after enable with its operating point, over 1 ns
+set enableTime [lindex $events 0]
+set start [expr {$enableTime + 49.5e-9}]
+set gateEarly [measure::mean $times [dict get $waves tail_gate] $start [expr {$start + 1e-9}]]
+set settled [measure::read_waves [file join $folder settle_op.txt] 1]
+set gateSettled [lindex [dict get $settled tail_gate] 0]
+puts [format "tail_gate_error_mv = %.3f" [expr {abs($gateEarly - $gateSettled) * 1e3}]]

@@ -103,7 +103,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit fdb4a9b, which ended with SIGNOFF PASS on both configurations. In that commit the benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit ca4ba28, which ended with SIGNOFF PASS on both configurations. The benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1
@@ -117,85 +117,92 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - Bench and run
    * - Lowest frequency of the low band
      -
-     - 3.209 GHz
-     - 3.351 GHz (ff)
+     - 3.233 GHz
+     - 3.377 GHz (ff)
      - at most 3.40
      - extracted
      - bands, CI run
    * - Highest frequency of the high band
-     - 5.106 GHz (ss)
-     - 5.238 GHz
+     - 5.136 GHz (ss)
+     - 5.268 GHz
      -
      - at least 4.99
      - extracted
      - bands, CI run
    * - Overlap, low and middle
-     - 2.48% (ff)
-     -
+     - 2.77% (ff)
+     - 4.63%
      -
      - at least 2
      - extracted
      - bands, CI run
    * - Overlap, middle and high
-     - 2.40% (ff)
-     -
+     - 2.60% (ff)
+     - 4.32%
      -
      - at least 2
      - extracted
      - bands, CI run
    * - Varactor range over the code step
-     - 1.63 (ss)
-     -
+     - 1.73 (ss)
+     - 2.00
      -
      - at least 1
      - extracted
      - bands, CI run
    * - Output swing, worst mode and code
-     - 0.978 Vpp (ff)
-     -
+     - 1.101 Vpp (ff)
+     - 1.291 Vpp
      -
      - at least 0.6
      - extracted
      - bands, CI run
    * - Phase noise at 1 MHz, worst band centre (estimate)
      -
-     - -110.73 dBc/Hz
-     - -110.73 dBc/Hz (tt)
+     - -111.37 dBc/Hz
+     - -109.25 dBc/Hz (ff)
      - at most -102
      - extracted
      - noise, CI run
    * - Supply current, prescaler off, worst mode
      -
-     - 6.52 mA
+     - 7.60 mA
      -
      - at most 8 (tt only)
      - extracted
      - supply, CI run
    * - Swing to 90% after enable or a mode change
      -
-     -
-     - 15.0 ns (ss)
+     - 7.0 ns
+     - 8.5 ns (ff)
      - at most 50
      - extracted
      - settle, CI run
+   * - Tail gate 50 ns after enable, against its settled value
+     -
+     - 0.196 mV
+     - 0.784 mV (ss)
+     - at most 3 (own row)
+     - extracted
+     - settle, CI run
    * - Code settling to 0.1%
-     - 5.53 ns (ff)
-     - 6.94 ns
-     - 10.00 ns (ss)
+     - 4.88 ns (ff)
+     - 6.20 ns
+     - 8.84 ns (ss)
      - at most 15
      - extracted
      - codes, CI run
    * - Calibration residual before fine tuning
      -
-     - 0.651%
-     - 0.816% (ff)
+     - 0.654%
+     - 0.745% (ff)
      - at most 1
      - model
      - model, CI run
    * - Model against transistors, worst check point
      -
-     - 0.573%
-     - 0.684% (ff)
+     - 0.530%
+     - 0.631% (ff)
      - at most 1
      - model against extracted
      - model, CI run
@@ -261,7 +268,7 @@ Bands
 
 .. image:: bands.png
 
-The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of fdb4a9b).
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of ca4ba28).
 
 Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
 
@@ -274,21 +281,21 @@ Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, band
      - High band, MHz/V
    * - tt
      - 98
-     - 131
-     - 157
+     - 129
+     - 154
    * - ss_1v62_m20
      - 92
-     - 125
-     - 151
+     - 123
+     - 149
    * - ff_1v98_85
-     - 107
-     - 139
-     - 166
+     - 105
+     - 136
+     - 162
 
 Frequency pushing and supply current
 ------------------------------------
 
-At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing``, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
+At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing`` at commit ca4ba28, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -298,48 +305,128 @@ At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 
      - Pushing, MHz/V
      - Supply current at 1.8 V, mA
    * - low (even)
-     - 3.4739 / 3.4689 / 3.4623
-     - -32
-     - 6.52
+     - 3.5001 / 3.4972 / 3.4942
+     - -16
+     - 7.60
    * - middle (expansion)
-     - 4.0215 / 4.0157 / 4.0083
-     - -37
-     - 6.52
+     - 4.0407 / 4.0377 / 4.0344
+     - -18
+     - 7.58
    * - high (odd)
-     - 4.6922 / 4.6863 / 4.6787
-     - -38
-     - 6.52
+     - 4.7108 / 4.7076 / 4.7042
+     - -18
+     - 7.58
 
 Phase noise
 -----------
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity is taken by charge injection at eight phases in short transients, at a tank node and at the centre tap M, and combined with .noise spectra of the core and tail devices. At tt in the CI run (extracted):
+The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no periodic noise analysis (``doc/phase_noise.rst``). The impulse sensitivity is taken by charge injection at eight phases at a tank node and at the centre tap M, the offset terms by pushing a DC current into M and a small current into each varactor, switch and buffer gate, and the densities of every device in the macro come from .noise at the operating point with EN high; the pair devices' white noise is weighted by their conduction over the cycle. Each share below is one source group's, in dBc/Hz, at code 8 and VTUNE = VDD/2, from the noise bench of the clean-clone CI run named above (extracted). "Varactor gates" is the frequency modulation by the four gate networks, which the varactor group also holds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Band centre
-     - Total, dBc/Hz
-     - Tank, dBc/Hz
-     - Core, dBc/Hz
-     - Tail, dBc/Hz
-   * - low, 3.47 GHz
-     - -118.4
-     - -125.1
-     - -136.6
-     - -119.6
-   * - middle, 4.02 GHz
+   * - Corner, band
+     - GHz
+     - Total
+     - Tank
+     - Core (pairs)
+     - Tail
+     - Varactor
+     - Varactor gates
+     - Switches
+     - Buffer
+   * - tt, low (even)
+     - 3.501
+     - -111.6
+     - -123.5
+     - -112.1
+     - -131.5
+     - -129.1
+     - -132.0
+     - -129.9
+     - -134.2
+   * - tt, middle (expansion)
+     - 4.042
+     - -111.5
+     - -120.9
+     - -112.4
+     - -130.4
+     - -127.0
+     - -129.1
+     - -130.1
+     - -133.5
+   * - tt, high (odd)
+     - 4.714
+     - -111.4
+     - -120.0
+     - -112.4
+     - -128.8
+     - -125.7
+     - -127.3
+     - -130.8
+     - -132.1
+   * - ss_1v62_m20, low (even)
+     - 3.385
      - -110.7
-     - -122.1
+     - -121.8
+     - -111.3
+     - -132.4
+     - -129.2
+     - -133.1
+     - -126.0
+     - -130.5
+   * - ss_1v62_m20, middle (expansion)
+     - 3.900
+     - -109.3
+     - -117.9
+     - -110.5
+     - -131.8
+     - -126.2
+     - -130.1
+     - -120.5
+     - -129.8
+   * - ss_1v62_m20, high (odd)
+     - 4.548
+     - -112.0
+     - -120.0
+     - -113.4
+     - -130.1
+     - -126.3
+     - -128.1
+     - -126.6
+     - -131.2
+   * - ff_1v98_85, low (even)
+     - 3.632
+     - -110.7
+     - -122.4
+     - -111.2
+     - -131.2
+     - -127.7
+     - -130.8
+     - -130.7
      - -134.4
-     - -111.1
-   * - high, 4.69 GHz
-     - -120.3
-     - -120.8
-     - -133.3
-     - -132.5
+   * - ff_1v98_85, middle (expansion)
+     - 4.200
+     - -109.7
+     - -119.4
+     - -110.4
+     - -129.3
+     - -125.6
+     - -128.1
+     - -130.8
+     - -132.1
+   * - ff_1v98_85, high (odd)
+     - 4.898
+     - -109.2
+     - -118.4
+     - -110.1
+     - -127.8
+     - -124.4
+     - -126.3
+     - -131.4
+     - -130.4
 
-The tail's share is the least certain part of the estimate, because the sensitivity at M still changes by more than 20% when the spacing of its injections doubles (design review, T4). Two runs at tt whose circuits differ only in idle devices put the tail's share 17 to 31 dB apart, while the tank's share agreed within 0.03 dB.
+The pairs' white noise near the carrier sets the total at every band centre, 6.6 to 11.4 dB above the tank's share. The convergence of the estimate against the injected charge, the pushes and the time step is recorded in ``doc/phase_noise.rst``.
 
 Calibration
 -----------

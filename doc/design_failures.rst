@@ -68,3 +68,58 @@ Sign-off run past the two hours of CI
 -------------------------------------
 
 On a slower machine the CI run of the full specification did not finish within its 120 minutes, and the noise bench at tt still had no value after 90. Every bench that holds PRESC_EN low carried the prescaler's level converter and four TSPC stages, 77 idle transistors of the 204 in the run, and ngspice evaluates an idle transistor as often as a busy one. In one 90 ns run of the settle deck at tt, leaving out the TSPC stages alone cut the analysis time from 57 to 35 s, with the settled frequency unchanged (3.46842 against 3.46841 GHz). The bands, model, noise, codes and settle benches now simulate ``lowtrio_vco`` from ``bench/vco.spice``, which keeps the CML divider as the buffer's load and leaves out the stages behind it, and ``tests/vco.test`` checks that every other line matches the macro top. At tt a noise reference run then took 395 s against 1,200 s, on a machine carrying six and seven ngspice runs respectively. In those two runs (``signoff sim signoff/lowtrio.toml noise --corner tt``) the carrier frequencies agreed to five digits, the tank's share of the phase noise moved by 0.03 dB or less and h_rms at A1 by 0.4% or less, while the tail's share moved by up to 31 dB, which is the numerical floor of the sensitivity at M that stays open in ``signoff/pending``. A 2 ps maximum step in the noise runs was also tried. It doubled h_rms at A1 in every mode at tt (9.5e11 against 4.5e11 in even mode) and raised pn_worst to -105.83 dBc/Hz, so the noise runs keep 1 ps, which the bench prints as ``max_step_ps``.
+
+Noise spectra taken with the oscillator off
+-------------------------------------------
+
+The noise bench ran ``.noise`` at the DC operating point of its deck, where EN was still low because the deck ramped it up during the transient. The tail and all four pairs were off there, so the core's and the tail's densities in every earlier estimate were those of idle devices. With EN held high at the operating point, the core's noise at the offset, from the pairs' 21 kohm gate resistors and the pairs' own flicker, set the total near -103.7 dBc/Hz in even mode at tt on the circuit of that time. The noise deck now holds EN high from time zero and starts the oscillator with a current pulse, and the pairs and the tail were rebuilt (see the entries below and the fourth review).
+
+Tank noise sources that stopped updating
+----------------------------------------
+
+The fixture's seeded ``trrandom`` sources step every 25 ps. In a run at a 2 ps maximum step they stopped updating after two samples, while runs at 1 and 5 ps kept them going; in the old 1 ps injection runs they stopped at one of the later injections, where a pulse edge met their 25 ps grid. A frozen source leaves a constant current in one run of a pair and not in the other, so the two runs part in frequency by 10 to 90 kHz, and the bench read that ramp as sensitivity. This, and not the step as such, was why a 2 ps step had doubled h_rms at A1. The noise runs now carry no random source: the oscillator starts from a deterministic current pulse, at 0.51 to 0.54 ns, off the 25 ps grid, and both runs of a pair take the same plan. The transient-noise check (``bench/noise_drift.tcl``) keeps the seeded sources and runs at 1 ps, a step that divides 25 ps, and fails if a source stops updating. The ``search`` bench still runs the seeded fixture at a 10 ps maximum step, which does not divide 25 ps, so its tank noise may stop early; its decisions do not need it.
+
+Noise of the tail's reference passed by its gate filter
+-------------------------------------------------------
+
+The tail's gate filter had its corner near 40 MHz, so the master's noise reached M at 1 MHz multiplied by the mirror ratio (218 pA/rtHz at tt). The filter is now 2 Mohm with about 52 pF (corner near 1.5 kHz). Such a filter takes hundreds of ns to recover the charge that the tail's channel draws from its gate when its source is switched at enable, which a settle bench reading within 80 ns would not see. A MOS capacitor on the enable line, 0.68 times the tail, gives that charge back, and a timer bypasses the filter resistor while EN is low and for about 90 ns after it rises. The settle bench reads the tail gate 50 ns after enable against its operating point (row ``tail_gate_at_enable``). A 9 pF MOS capacitor on the tail's source shunts the noise of the source switch near twice the carrier.
+
+Varactor filter capacitor on the replica node alone
+---------------------------------------------------
+
+A first filter for the varactor gate bias put its capacitor on the replica's own node, whose low impedance gave a pole near 450 kHz, so the replica's noise still reached the gate at 1 MHz. A 480 kohm resistor now sits between the replica and the 15 pF MOS capacitor (pole near 21 kHz), and the gate takes the filtered node through 1.7 kohm, whose own noise (about 5.3 nV/rtHz) is then most of the gate's. That resistor loads each tank node, and costs 11 to 15% of the swing.
+
+Odd mode silent at code 15 at ff_1v98_85
+----------------------------------------
+
+With the varactors' 1.7 kohm gate resistors and the pairs on LVT devices of L = 0.25 um (4 kohm gate resistors), odd mode at code 15 did not start at ff_1v98_85: the CI run of that circuit (an intermediate commit of the phase-noise rebuild, not kept in the history) read a swing of 0.124 V, a settling time of 56 ns and no code settling there, and the noise bench stopped on a swing that still moved. Run by hand at ff_1v98_85 on the extracted core for 60 ns (odd mode, code 15, VTUNE at VDD/2), the swing decayed (6 mV peak at 20 to 30 ns, 1.6 mV at 50 to 60 ns). In the same runs, varactor gate resistors 9, 12 and 16 um long in place of 6 um (2.4, 3.0 and 4.0 kohm at tt) gave 0.16, 0.32 and 0.38 V peak at 50 to 60 ns, still growing; doubled pair gate resistors alone gave 8 mV; coupling capacitors of 12 by 12 um gave 0.57 V but lowered even mode at code 0 by 2.6%, more than the band edge's margin; and pair devices of L = 0.18 um gave 0.59 V, settled by 25 ns, and raised the frequencies by 0.6%. The pairs are now L = 0.18 um, which keeps the varactors' quiet gates. The bands bench then read a worst swing of 0.964 V at ff_1v98_85 (``signoff sim``, extracted core).
+
+Pair bias at half its resistance, not kept
+------------------------------------------
+
+The ``.noise`` densities at the offset showed the pairs' gate, tap and enable resistors and the pass device as most of the core's noise there, so a version with all four resistors on 0.69 um poly and a pass device of 16 um was drawn (it passed DRC and LVS). It did not lower the estimate: pn_worst moved from -109.87 to -109.56 dBc/Hz at tt, from -108.66 to -108.65 at ss_1v62_m20 and from -107.76 to -107.36 at ff_1v98_85 (``signoff sim``, extracted core, before the tail and varactor changes below). The core's share was set by its white noise near the carrier, the pair devices' channel noise weighted by the ISF; at ff_1v98_85 its offset part was 34 to 40 dB below that, and the halved network also changed the pushing by a current into M there from -4.8, -2.6 and -1.7 MHz/mA to -0.3, +0.7 and +0.6 MHz/mA (even, expansion, odd). The lower resistors loaded the tank more. The change was reverted.
+
+Varactor push read through the carrier's ripple
+-----------------------------------------------
+
+The first convergence runs of the noise bench moved the varactor gates' pushing sensitivity by +17% and -12% in expansion mode at tt when the pushes were halved and doubled, and the gate voltage that a push moved did not scale with it (9.86, 16.31 and 29.13 mV for 2, 4 and 8 uA). Each probe carries the carrier through its coupling capacitor, and a plain sample mean over a 6 ns window, 24.2 periods at 4.04 GHz, kept a residue of that ripple of several mV. It came round every 24 ns, so the four 12 ns segments read it in the signs of the varactor's push, as a constant 3.4 mV beside the 12.9 mV that the push moved. A correction for a linear drift of the varactor's filter was tried first and changed nothing, and was taken out. The probes are now averaged over whole carrier periods, between the first and last rising crossings in the window and weighted by time (``measure::period_mean``).
+
+Drift check sourced inside a procedure
+--------------------------------------
+
+``bench/noise_drift.tcl`` sourced the deck helpers from inside ``drift::main``, so their procedures were made in the drift namespace, and ``decks::run`` could not find ``decks::start`` when the convergence record reached its drift runs. The helpers are now sourced once at the top of the file.
+
+Noise reference stopped on a planned edge
+-----------------------------------------
+
+In a clean-clone CI run of an intermediate commit of the phase-noise rebuild (not kept in the history) the even-mode reference run of the noise bench at tt stopped with 'Timestep too small' at 23.998 ns, where the first planned injection edge (zero charge in a reference) fell on a multiple of the 2 ps maximum step; a run of the same deck with ``signoff sim`` and an earlier CI run of the same bench had passed, and the bench's figures differ in their fourth digit from run to run, so the step sequence does not repeat to the last bit. As with the bands bench's code edges, every planned edge of the reference runs and the start of the pushes now sit 0.31 ps off the step grid.
+
+Gate pushes aliased by a four-segment design
+--------------------------------------------
+
+The noise bench first pushed M, the varactor gates and the switch and buffer gates in four segments with the signs of a Hadamard design (++--, +-+-, +--+). The third contrast is also the interaction of the first two, so the change of the M pushing's effect with the varactor push, which grows with the square of the pushes, fell on the switch and buffer gates' factor, which is small beside it. Its reading moved by -148 to +305% between the convergence runs and the buffer group's share by -0.53 dB in even mode, and the record ended FAILED on that figure. The bench now pushes M and the varactor gates over four segments as a full two-factor design and the switch and buffer gates alone over two more; in the convergence record of ca4ba28 the gates' pushing in even mode moves by at most 1.2% and every share by at most 0.15 dB (``doc/phase_noise.rst``). The bench takes 24 ns more a run.
+
+Drift decks with relative includes
+----------------------------------
+
+The drift check of ``make noise-convergence`` passed the noise run's folder to its decks as given, a path relative to the project, and each deck runs in its own folder, so ngspice found no header and all six drift runs stopped at once after the five noise runs of the record. ``drift::main`` now makes the path absolute (commit ca4ba28), and the drift check was run on its own on the record's base run.

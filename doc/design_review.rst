@@ -124,7 +124,7 @@ The first circuit was reviewed once it had landed, with runs of its own fixture 
      - The injections at M were 5 ns apart, while the pairs' gate bias (about 21 kohm and 133 fF) and the tail node take several ns to settle after a common-mode kick, and the ISF at M moved fivefold with the settling time.
      - Makes the tail's share of the estimate uncertain
      - The M injections now follow those at A1 at a spacing set by a deck parameter (20 ns by default), and the bench prints ``m_spacing_ns`` and the change of the ISF at M between two readings. Not repaired: at tt, h_dc at M still moved by +140%, -79% and +148% (even, expansion, odd) from 10 to 20 ns, and h_rms by +270%, +53% and +67% from 20 to 40 ns. pn_worst was -118.27 dBc/Hz at 20 ns and -108.92 at 40 ns, both within the -102 limit. Two runs that differed by one injection time of 10 fs gave phase traces that parted by 0.1 to 0.8 mrad after 80 ns, as much as the 0.3 mrad step of a 2 fC injection, so the floor is numerical and not a settling time. A trial outside the repository ran the reference with the same injection plan at zero charge, so that both runs take the same time steps, raised the charge to 10 fC at A1 and 5 fC at M, and added a run at -q: the reference and injected phases then agreed exactly before the first injection, and the +q and -q steps mirrored within 4%, but its M injections drifted off their phases, and the doubled-spacing run was not made. That bench is not the one in this repository. A third attempt, also outside the repository, put the M injections first, took each sample as half the phase between a +q and a -q run on the same time points, placed each injection from a zero-charge pilot (within 1 degree), and fitted the slow creep after each M kick as a step with an exponential tail. Read offline from its 40 ns run, the ISF at M changed by 0.4%, 0.0% and 0.4% (h_rms) and 3.3%, 0.0% and 1.2% (h_dc) between 20 and 40 ns, with pn_worst -120.56 dBc/Hz. Both bench runs of it stopped in even mode, where no tail time constant between 1 and 400 ns fits the 17 ns windows of the 20 ns spacing, so the bench never printed those figures and the change was not taken in.
-     - ``noise`` prints ``m_spacing_ns`` and the change, and ``signoff/pending`` lists the finding
+     - Closed by U2 of the fourth review below, whose bench no longer sets an injection spacing at M; ``make noise-convergence`` records the estimate's convergence
    * - T5
      - One master load of ``cml_div2`` was drawn 2% long only so that a run without mismatch left the balanced state.
      - Leaves an asymmetry in a cell that will be drawn with the core
@@ -140,3 +140,33 @@ The first circuit was reviewed once it had landed, with runs of its own fixture 
      - Understates the tuning range and gain
      - VTUNE is the outer loop of ``bands``. Each level is held for 40 ns, about three of the slowest varactor time constants, and the sixteen codes are stepped inside it. A held run (``--at held=1``, from ``bands_held.spice``) holds code and VTUNE from time zero at 14 points, among them code 0 just after the 0.7 V tune step and code 8 just after the 0.3 V steps, and agrees with ``bands`` within 0.066% at tt. A ``bands`` run now takes 320 s at tt alone against 151 s, because its 50 reads of 12 ns fill 600 ns of the 760 ns run.
      - ``fine_covers_step`` and the held run outside CI
+
+Fourth review
+-------------
+
+The signed-off circuit was reviewed for the figures that must hold on silicon. U1 to U3 concern the phase-noise estimate and the noise at its causes. Unless a row says otherwise, the figures of each fix come from the clean-clone CI run of commit ca4ba28 named in the README, at every corner that its bench runs, with the drawn core simulated from its merged C-only extraction and the other blocks from their schematics. The first cuts and attempts that a row names were run with ``signoff sim`` on intermediate commits of this change, which the history does not keep, or on copies, as ``doc/phase_noise.rst`` and ``doc/design_failures.rst`` say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Each varactor gate carried about 34.9 nV/rtHz at 1 MHz at tt (the replica device, its flicker and the 20 kohm bias resistor), and the gate moves the varactor as VTUNE does at 0.86 of its effect (157 MHz/V in odd mode at tt). The estimate did not count it; review put the four networks near -115.6 dBc/Hz in odd mode at tt.
+     - Serious: close to the stretch row
+     - The gate takes its bias through a resistor from a filtered replica: 480 kohm and a 15 pF MOS capacitor (pole near 21 kHz) after the replica, then 3.3 kohm (res_high_po_0p69, 6 um) to the gate, 7.4 nV/rtHz at 1 MHz. A first cut at 1.7 kohm cost 11 to 15% of the swing and left odd mode at code 15 silent at ff_1v98_85 together with the rebuilt pairs (``doc/design_failures.rst``); 3.3 kohm halves that loading. A pseudo-resistor would hold the gate for tens of us after a shift of the tank's common mode, longer than a calibration count, and the gate DC-coupled to the tank was not tried. The noise bench counts each network as frequency modulation, from the pushing of 4 uA into every varactor gate: at the nine band centres the gate networks' share is -126.4 to -133.1 dBc/Hz, 7.3 to 12.2 dB below the tank's (least margin in odd mode at tt). The varactor group as a whole, with the near-carrier noise of its loading, is 5.3 to 8.3 dB below the tank's, short of the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. R1 sets the loading's noise as 1/R1 and the gates' as R1, and the two are near equal at 3.3 kohm: R1 doubled to 6.5 kohm, the third recorded attempt, raised the group's share by 0.5 to 1.2 dB at tt (``doc/phase_noise.rst``), so the budget stays open in ``signoff/pending`` as ``noise_varactor_share``.
+     - ``noise`` (``MODE_pn_varactor_gate_dbc``), ``bands`` and ``codes`` at every corner
+   * - U2
+     - The estimate did not converge (T4): the tail's share in expansion mode at tt moved 6 dB for each halving of the injected charge, because the fixture's seeded ``trrandom`` sources stopped updating at a later injection in the injected run and not in the reference, and the bench read the frequency offset that this left as sensitivity at M. A separate fault was found while this was mended: ``.noise`` ran at an operating point where EN was still low, so the tail and pairs were off and their densities were those of idle devices.
+     - Serious: sets the CI figure
+     - The runs of a pair carry no random source: the oscillator starts from a deterministic current pulse, with EN high from the operating point on, and the bench stops when the swing moves more than 3% over the injections. The offset term comes from pushing a DC current of 200 uA into M (h_dc = 2 pi df/dI), which has no numerical floor, and the white terms from eight injections of 2 fC at A1 and at M in 4 ns windows at a 2 ps step. The pair devices' white noise is weighted by their conduction over the cycle. ``make noise-convergence`` records each sensitivity and share against halved and doubled charge and pushing, a halved step and 40 ns windows at M, and the tank's share against a seeded transient-noise run (``doc/phase_noise.rst``). The pushes are six segments, so that the interaction of the M and varactor pushes falls on no factor (a four-segment design folded it onto the switch and buffer gates' factor). In the clean-clone CI run named in the README the bench took 345 to 347 s of CPU and 330 to 336 s of wall time a corner (GNU time of its ngspice runs), against about 1,490 s of wall time a corner in the CI run of 1003544. Run beside each other at tt on one machine under GNU time, the bench of ca4ba28 took 327 s of CPU and that of 1003544 987 s, 0.33 of it.
+     - ``noise`` at every corner, ``make noise-convergence`` outside CI
+   * - U3
+     - The tail's gate filter had its corner near 40 MHz, so the reference's noise at 1 MHz reached M multiplied by the mirror ratio (218 pA/rtHz at tt). Switching the tail's source at EN kicks 0.3 to 0.4 pC onto its gate, which a slow filter takes hundreds of ns to recover, and the settle bench reads within 80 ns.
+     - Serious: sets the tail's share
+     - A 2 Mohm and 52 pF gate filter (corner near 1.5 kHz), a MOS capacitor that gives back the channel charge at enable, and a timer that bypasses the filter resistor while EN is low and for about 90 ns after it rises. The tail is now 23 times its master (4.6 mA) for a larger swing. The settle bench reads the tail gate 50 ns after enable against its operating point with EN high, against 3 mV: 0.196 mV at tt, 0.784 mV at ss_1v62_m20 and 0.025 mV at ff_1v98_85. The tail's share is now its white noise near twice the carrier, -127.8 to -132.4 dBc/Hz over the nine band centres; it lies 8.0 to 13.9 dB below the tank's, under the 10 dB that was aimed at in six of the nine (every centre at tt and ff_1v98_85). A capacitor on M met the 10 dB (2 pF, the third recorded attempt) but raised the tank's and core's shares and pn_worst with them (``doc/phase_noise.rst``), so the budget stays open in ``signoff/pending`` as ``noise_tail_share``.
+     - ``tail_gate_at_enable`` (own row, at most 3 mV) and ``settling`` at every corner, ``noise`` (``MODE_pn_tail_dbc``)

@@ -1,27 +1,12 @@
 # Finger merge of the core extraction
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench netlist.tcl]
+
 namespace eval merge {}
 
 # Read a flat SPICE netlist into its subcircuit ports and element lines
 proc merge::read_netlist {path} {
-    if {![file readable $path]} {
-        error "extracted netlist $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && ![string match {\**} $line]} {
-            lappend lines $line
-        }
-    }
-
+    set lines [netlist::lines $path]
     set name {}
     set ports {}
     set elements {}
@@ -67,19 +52,6 @@ proc merge::instance {words} {
     return [list [lrange $positional 0 end-1] [lindex $positional end] $parameters]
 }
 
-# Number in a SPICE value with an optional scale suffix
-proc merge::number {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkg])?$} $text -> mantissa suffix]
-        && [string is double -strict $mantissa]} {
-        if {$suffix eq ""} {
-            return $mantissa
-        }
-        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-    }
-    error "'$text' is not a number"
-}
-
 # Kind of a kit device from its model name
 proc merge::kind {model} {
     switch -glob -- $model {
@@ -109,7 +81,7 @@ proc merge::merge {elements ports {substrate VSUBS} {ground VSS}} {
         }
         if {[string match -nocase c* [lindex $mapped 0]]} {
             lassign $mapped name first second value
-            if {$first ne $second && [merge::number $value] != 0.0} {
+            if {$first ne $second && [netlist::number $value] != 0.0} {
                 lappend capacitors [list $first $second $value]
             }
         } else {
@@ -141,13 +113,13 @@ proc merge::merge {elements ports {substrate VSUBS} {ground VSS}} {
         }
         lassign $nodes drain gate source body
         set ends [lsort [list $drain $source]]
-        set key [list $model $gate $body [merge::number [dict get $parameters l]] {*}$ends]
+        set key [list $model $gate $body [netlist::number [dict get $parameters l]] {*}$ends]
         set flipped [expr {$drain ne [lindex $ends 0]}]
-        set width [merge::number [dict get $parameters w]]
+        set width [netlist::number [dict get $parameters w]]
         set sums [dict create w $width nf 1]
         foreach {near far} {ad as pd ps} {
-            set nearValue [expr {[dict exists $parameters $near] ? [merge::number [dict get $parameters $near]] : 0.0}]
-            set farValue [expr {[dict exists $parameters $far] ? [merge::number [dict get $parameters $far]] : 0.0}]
+            set nearValue [expr {[dict exists $parameters $near] ? [netlist::number [dict get $parameters $near]] : 0.0}]
+            set farValue [expr {[dict exists $parameters $far] ? [netlist::number [dict get $parameters $far]] : 0.0}]
             if {$flipped} {
                 lassign [list $farValue $nearValue] nearValue farValue
             }
@@ -207,7 +179,7 @@ proc merge::series {devices capacitors keep} {
             if {$outer eq "" || $far eq "" || $node in $keep} {
                 continue
             }
-            set length [expr {[merge::number [dict get $firstParameters l]] + [merge::number [dict get $secondParameters l]]}]
+            set length [expr {[netlist::number [dict get $firstParameters l]] + [netlist::number [dict get $secondParameters l]]}]
             dict set firstParameters l $length
             set merged [list [list $outer $far [lindex $firstNodes 2]] $firstModel $firstParameters]
             set devices [lreplace $devices $second $second]
@@ -282,18 +254,6 @@ proc merge::write {path name ports order groups devices capacitors} {
     return $count
 }
 
-# Ports of a subcircuit in a schematic file
-proc merge::schematic_ports {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(.*)$" $text -> ports]} {
-        error "$path has no subcircuit $name"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 4} {
         error "usage: tclsh layout/merge.tcl CELL FLAT.spice SCHEMATIC.spice OUT.spice"
@@ -301,7 +261,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv name flat schematic output
     lassign [merge::read_netlist $flat] flatName ports elements
     lassign [merge::merge $elements $ports] groups devices capacitors
-    set order [merge::schematic_ports $schematic $name]
+    set order [lindex [netlist::subckt $schematic $name] 0]
     set count [merge::write $output $name $ports $order $groups $devices $capacitors]
     puts "merge: $name has $count devices and [llength $capacitors] capacitances, from [llength $elements] extracted elements"
 }

@@ -32,6 +32,7 @@ proc draw_mode_switch {} {
         rect metal1 -2.395 2.66 2.395 2.89
         rect metal1 -2.395 -2.89 2.395 -2.66
         rect metal1 -0.2 [expr {$resistor_y + 11.0}] 0.2 2.89
+        label gate c metal1
 
         # Drop vias on the A and B stripes
         set a_stripes {-2.49 -1.53 -0.57 1.05 2.01}

@@ -7,6 +7,13 @@ namespace eval ::negm_pair_layout {
 }
 interp alias {} ::negm_pair_layout::place {} ::leaf::place_centred
 
+namespace eval ::negm_pair_layout {
+    # Pair devices and their S/D stripe pitch as the generator draws them
+    variable device sky130_fd_pr__nfet_01v8_lvt
+    variable length 0.18
+    variable pitch 0.48
+}
+
 # Drop via1 on an S/D stripe, widening its metal1
 proc ::negm_pair_layout::stripe_via {x y1 y2} {
     rect metal1 [expr {$x - 0.16}] [expr {$y1 - 0.05}] [expr {$x + 0.16}] [expr {$y2 + 0.05}]
@@ -15,26 +22,33 @@ proc ::negm_pair_layout::stripe_via {x y1 y2} {
 
 # Wire one nf = 4 half at height y toward its gate and drain sides (-1 is left)
 proc ::negm_pair_layout::half {y gate_side drain_side} {
+    variable pitch
+
     # Join the gate strips through the side link
-    set link [expr {1.37 * $gate_side}]
-    set edge [expr {1.6 * $gate_side}]
-    rect metal1 $edge [expr {$y + 2.16}] [expr {$gate_side < 0 ? 0.865 : -0.385}] [expr {$y + 2.39}]
-    rect metal1 $edge [expr {$y - 2.39}] [expr {$gate_side < 0 ? 0.385 : -0.865}] [expr {$y - 2.16}]
+    # The poly contacts alternate between the top and bottom ends of the
+    # fingers, at half and one and a half pitches from the centre.
+    set link [expr {1.4 * $gate_side}]
+    set edge [expr {1.63 * $gate_side}]
+    set near [expr {0.5 * $pitch + 0.145}]
+    set far [expr {1.5 * $pitch + 0.145}]
+    rect metal1 $edge [expr {$y + 2.16}] [expr {$gate_side < 0 ? $far : -$near}] [expr {$y + 2.39}]
+    rect metal1 $edge [expr {$y - 2.39}] [expr {$gate_side < 0 ? $near : -$far}] [expr {$y - 2.16}]
     rect metal1 $link [expr {$y - 2.39}] $edge [expr {$y + 2.39}]
     rect metal1 [expr {2.0 * $gate_side}] [expr {$y - 0.2}] $link [expr {$y + 0.2}]
 
     # Strap the sources to the VSS buses
-    foreach x {-0.96 0 0.96} {
+    foreach x [list [expr {-2.0 * $pitch}] 0 [expr {2.0 * $pitch}]] {
         stripe_via $x [expr {$y - 1.8}] [expr {$y - 0.4}]
     }
     rect metal2 -4.5 [expr {$y - 1.9}] 4.5 [expr {$y - 0.3}]
 
     # Lift the drains to the metal4 strap
-    foreach x {-0.48 0.48} {
+    set strap [expr {$pitch + 0.16}]
+    foreach x [list [expr {-$pitch}] $pitch] {
         stripe_via $x [expr {$y + 0.4}] [expr {$y + 1.8}]
     }
-    rect metal2 -0.64 [expr {$y + 0.3}] 0.64 [expr {$y + 1.9}]
-    rect metal3 -0.64 [expr {$y + 0.3}] 0.64 [expr {$y + 1.9}]
+    rect metal2 -$strap [expr {$y + 0.3}] $strap [expr {$y + 1.9}]
+    rect metal3 -$strap [expr {$y + 0.3}] $strap [expr {$y + 1.9}]
     rect via2 [expr {-0.06 * $drain_side}] [expr {$y + 0.45}] [expr {-0.54 * $drain_side}] [expr {$y + 1.75}]
     rect via3 [expr {0.06 * $drain_side}] [expr {$y + 0.45}] [expr {0.54 * $drain_side}] [expr {$y + 1.75}]
     rect metal4 [expr {-0.1 * $drain_side}] [expr {$y + 0.3}] [expr {2.95 * $drain_side}] [expr {$y + 1.9}]
@@ -70,7 +84,7 @@ proc draw_negm_pair {} {
         set rows {8.355 2.785 -2.785 -8.355}
         set names {pair_p_top pair_n_top pair_n_bottom pair_p_bottom}
         foreach y $rows instance $names {
-            place $instance sky130_fd_pr__nfet_01v8 0 $y w 4 l 0.15 nf 4
+            place $instance $device 0 $y w 4 l $length nf 4
         }
         half 8.355 1 -1
         half 2.785 -1 1
@@ -82,8 +96,8 @@ proc draw_negm_pair {} {
         rect metal4 1.95 -8.1 2.95 10.3
 
         # Draw the gate buses
-        rect metal1 -2.35 -10.9 -1.95 12.7
-        rect metal1 1.95 -10.9 2.35 12.7
+        rect metal1 -2.35 -8.8 -1.95 12.7
+        rect metal1 1.95 -8.8 2.35 12.7
 
         # Draw the VSS buses and tie the column ring
         rect metal2 -4.5 -12.6 -3.0 8.1
@@ -94,15 +108,17 @@ proc draw_negm_pair {} {
         rect via1 -0.15 -11.6 0.15 -11.3
 
         # Place the gate resistors beside the column
-        # The enable resistor sits one ring pitch outside the left one, so the
-        # two share a guard ring column.
-        place gate_resistor_n sky130_fd_pr__res_high_po_0p35 -5.5 0 l 20
-        place gate_resistor_p sky130_fd_pr__res_high_po_0p35 5.5 0 l 20
-        place enable_resistor sky130_fd_pr__res_high_po_0p35 -6.98 0 l 20
+        # Every resistor body ends at y = 10 (the tap resistor at 9.5), so its
+        # upper terminal meets the bias line above. The enable resistor is
+        # longer than the gate resistor beside it, so the two have guard rings
+        # of their own, 0.35 um apart.
+        place gate_resistor_n sky130_fd_pr__res_high_po_0p35 -5.5 8.5 l 3
+        place gate_resistor_p sky130_fd_pr__res_high_po_0p35 5.5 8.5 l 3
+        place enable_resistor sky130_fd_pr__res_high_po_0p35 -7.5 4.75 l 10.5
 
         # Place the tap network on the right
-        place tap_resistor sky130_fd_pr__res_high_po_0p35 8.1 7.0 l 5
-        place enable_switch sky130_fd_pr__nfet_01v8 8.1 -3.5 w 4 l 0.5 nf 1
+        place tap_resistor sky130_fd_pr__res_high_po_0p35 8.1 9.2 l 0.6
+        place enable_switch sky130_fd_pr__nfet_01v8_lvt 8.1 -3.5 w 8 l 0.5 nf 1
 
         # Place the coupling capacitors
         # The left one is mirrored, so both top plates face the centre and
@@ -115,8 +131,14 @@ proc draw_negm_pair {} {
         place coupling_p sky130_fd_pr__cap_mim_m3_1 5.6 18.2 w 8 l 8
 
         # Join the gate resistor feet to the gate buses
-        rect metal1 -5.625 -10.9 -1.95 -10.5
-        rect metal1 1.95 -10.9 5.625 -10.5
+        rect metal1 -5.625 5.1 -1.95 5.5
+        rect metal1 1.95 5.1 5.625 5.5
+
+        # Label the gate nets, which the noise bench reaches by name
+        box values [ux 1.95] [uy 3.1] [ux 2.35] [uy 3.5]
+        label gate_p c metal1
+        box values [ux -2.35] [uy 3.1] [ux -1.95] [uy 3.5]
+        label gate_n c metal1
 
         # Stack the gates up to the top plates
         foreach sign {-1 1} {
@@ -133,38 +155,47 @@ proc draw_negm_pair {} {
         }
 
         # Draw the bias line above the column
-        rect metal2 -7.23 12.85 8.35 13.35
-        foreach x {-6.98 -5.5 5.5 8.1} {
+        rect metal2 -7.75 12.85 8.35 13.35
+        foreach x {-7.5 -5.5 5.5 8.1} {
             rect metal1 [expr {$x - 0.125}] 11.5 [expr {$x + 0.125}] 13.35
             terminal_via $x 12.85 13.35
         }
+        box values [ux 0.0] [uy 12.85] [ux 0.5] [uy 13.35]
+        label bias c metal2
 
         # Tie the guard rings to the VSS buses
         ring_tie -4.845 -4.675 4.5
         rect metal1 -4.875 4.25 -3.95 4.75
         rect via1 -4.4 4.35 -4.1 4.65
+        ring_tie -6.845 -6.675 3.0
+        rect metal1 -6.875 2.75 -3.95 3.25
+        rect via1 -4.4 2.85 -4.1 3.15
         ring_tie 4.675 4.845 4.5
         rect metal1 3.95 4.25 4.875 4.75
         rect via1 4.1 4.35 4.4 4.65
-        ring_tie 7.275 7.445 6.2
-        rect metal1 3.95 5.95 7.475 6.45
-        rect via1 4.1 6.05 4.4 6.35
+        ring_tie 7.275 7.445 7.6
+        rect metal1 3.95 7.35 7.475 7.85
+        rect via1 4.1 7.45 4.4 7.75
         ring_tie 7.05 7.22 -3.5
         rect metal1 3.95 -3.75 7.25 -3.25
         rect via1 4.1 -3.65 4.4 -3.35
 
         # Wire the enable switch
-        stripe_via 7.705 -5.2 -1.8
-        rect metal2 7.5 -5.3 7.9 4.4
-        rect metal2 7.5 2.6 8.4 4.4
-        rect metal1 7.9 2.7 8.3 4.3
-        rect via1 7.97 2.8 8.23 4.2
-        stripe_via 8.495 -5.2 -1.8
+        # Its source meets the tap resistor's lower terminal on metal2, and
+        # its drain lands on the CM pin below y = -1.7.
+        stripe_via 7.705 -7.2 0.2
+        rect metal2 7.5 -7.3 7.9 8.9
+        rect metal2 7.5 7.1 8.4 8.9
+        rect metal1 7.975 7.0 8.225 9.0
+        rect metal1 7.9 7.2 8.3 8.8
+        rect via1 7.97 7.3 8.23 8.7
+        stripe_via 8.495 -7.2 -1.9
+        rect metal1 8.335 -7.25 8.655 0.25
 
-        # Run EN along the bottom
-        rect metal1 -7.105 -13.6 -6.855 -10.0
-        rect metal1 -7.3 -13.9 8.25 -13.2
-        rect metal1 7.95 -13.6 8.25 -5.7
+        # Run EN along the bottom and up to the enable resistor
+        rect metal1 -7.625 -13.6 -7.375 -1.0
+        rect metal1 -7.8 -13.9 8.25 -13.2
+        rect metal1 7.95 -13.6 8.25 -7.7
 
         # Draw the tank ports and the edge straps to the bottom plates
         rect metal4 -10.53 -1.5 -10.0 14.5

@@ -35,6 +35,12 @@ proc ::varactor_layout::riser {x top net} {
     rect via1 [expr {$x - 0.13}] [expr {$middle - 0.13}] [expr {$x + 0.13}] [expr {$middle + 0.13}]
 }
 
+# Name an inner net by a label on one of its shapes, not a port
+proc ::varactor_layout::net_label {name layer x y} {
+    box values [ux $x] [uy $y] [ux $x] [uy $y]
+    label $name c $layer
+}
+
 # Via one metal1 stripe to metal2 over a span of it
 proc ::varactor_layout::stripe_via {x y1 y2} {
     rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
@@ -83,20 +89,27 @@ proc ::varactor_layout::resistor {instance x length segments} {
 }
 
 # Draw an nfet with gate bars joined on its left, return its ring edges and link x
-proc ::varactor_layout::nfet {instance x w l nf} {
+#
+# The ring is tied to VSS at its lower right corner through a riser, unless
+# a centre height is given, when the caller ties it.
+proc ::varactor_layout::nfet {instance x w l nf {y ""}} {
     variable row_y
+    set centre [expr {$y eq "" ? $row_y : $y}]
     set pitch [expr {$l + 0.29}]
-    place $instance sky130_fd_pr__nfet_01v8 $x $row_y w $w l $l nf $nf
+    place $instance sky130_fd_pr__nfet_01v8 $x $centre w $w l $l nf $nf
     set half [expr {$nf / 2.0 * $pitch + 0.145}]
     set ring_left [expr {$x - $half - 0.51}]
     set ring_right [expr {$x + $half + 0.51}]
-    set top [expr {$row_y + $w / 2.0}]
-    set bottom [expr {$row_y - $w / 2.0}]
+    set top [expr {$centre + $w / 2.0}]
+    set bottom [expr {$centre - $w / 2.0}]
     set link [expr {$ring_left - 0.6}]
     set last [expr {$x + ($nf - 1) / 2.0 * $pitch + 0.25}]
     rect metal1 [expr {$link - 0.16}] [expr {$top + 0.16}] $last [expr {$top + 0.39}]
     rect metal1 [expr {$link - 0.16}] [expr {$bottom - 0.39}] $last [expr {$bottom - 0.16}]
     rect metal1 [expr {$link - 0.16}] [expr {$bottom - 0.39}] [expr {$link + 0.16}] [expr {$top + 0.39}]
+    if {$y ne ""} {
+        return [list $ring_left $ring_right $link]
+    }
 
     # Ring to VSS at its lower right corner
     set tie [expr {$ring_right - 0.085}]
@@ -116,8 +129,8 @@ proc draw_varactor {} {
 
         # Bias resistors
         # Each is one snake, so that it extracts as one device. The segment
-        # lengths (R2 10 x 13.3 um, R3 4 x 13.94 um, R4 3 x 15.3 um, R1 2 x
-        # 11.51 um) give the schematic's length once the bends are counted.
+        # lengths (R2 10 x 13.3 um, R3 4 x 13.94 um, R4 3 x 15.3 um, R5 29 x
+        # 16.57 um) give the schematic's length once the bends are counted.
         lassign [resistor R2 [expr {2.0 + 5 * 0.83}] 13.3 10] r2_first r2_last r2_low
         riser $r2_first [lindex $r2_low 1] VDD
         riser $r2_last [lindex $r2_low 1] bias
@@ -158,10 +171,18 @@ proc draw_varactor {} {
         rect via1 [expr {$m2_link - 0.13}] [expr {[lindex $drain_bar 0] + 0.12}] [expr {$m2_link + 0.13}] [expr {[lindex $drain_bar 1] - 0.12}]
         set x [expr {$m2_right + 0.6}]
 
-        # Gate resistor from bias to the varactor gate
-        lassign [resistor R1 [expr {$x + 0.41 + 0.83}] 11.51 2] r1_first r1_last r1_low
-        riser $r1_first [lindex $r1_low 1] bias
-        set x [expr {$r1_last + 0.41 + 0.6}]
+        # Filter resistor from bias, its upper end on the filtered node
+        lassign [resistor R5 [expr {$x + 0.41 + 14.5 * 0.83}] 16.57 29] r5_first r5_last r5_low r5_high r5_ring
+        riser $r5_first [lindex $r5_low 1] bias
+        set x [expr {$r5_last + 0.41 + 0.6}]
+
+        # Gate resistor, one wide segment with its ring on the floor
+        set r1_x [expr {$x + 1.44}]
+        set r1_y [expr {$floor + 5.73}]
+        place R1 sky130_fd_pr__res_high_po_0p69 $r1_x $r1_y l 6
+        ring_tie [expr {$r1_x - 0.91}] $floor [expr {$floor + 0.17}]
+        riser [expr {$r1_x - 0.91}] [expr {$floor + 0.23}] VSS
+        set x [expr {$r1_x + 1.355 + 0.27}]
 
         # Varactor: drains and sources on VTUNE, gate bars over to R1
         set varactor_half [expr {2 * 0.79 + 0.655}]
@@ -172,8 +193,8 @@ proc draw_varactor {} {
             stripe_via $stripe [expr {$bottom + 0.05}] [expr {$row_y - 0.35}]
             rect metal2 [expr {$stripe - 0.16}] [level VTUNE] [expr {$stripe + 0.16}] [expr {$row_y - 0.3}]
         }
-        rect metal1 [expr {$r1_last - 0.125}] [expr {$bottom - 0.39}] $m1_link [expr {$bottom - 0.16}]
-        rect metal1 [expr {$r1_last - 0.125}] [expr {$bottom - 0.39}] [expr {$r1_last + 0.125}] [lindex $r1_low 1]
+        rect metal1 [expr {$r1_x - 0.16}] [expr {$bottom - 0.39}] $m1_link [expr {$bottom - 0.16}]
+        net_label gate metal1 [expr {$m1_link - 0.5}] [expr {$bottom - 0.275}]
 
         # Gate up to metal4
         set stack [expr {$m1_right + 0.9}]
@@ -200,10 +221,34 @@ proc draw_varactor {} {
             rect metal2 0 $bottom [dict get $ends $name] [expr {$bottom + 1.0}]
             pin $name metal2 0 $bottom 1.2 [expr {$bottom + 1.0}]
         }
-        rect metal2 [expr {$r2_last - 0.3}] [level bias] [expr {$r1_first + 0.3}] [expr {[level bias] + 0.5}]
+        rect metal2 [expr {$r2_last - 0.3}] [level bias] [expr {$r5_first + 0.3}] [expr {[level bias] + 0.5}]
         rect metal2 [expr {$r3_last - 0.3}] [level half] [expr {$replica_x + 0.5 * 0.79 + 0.16}] [expr {[level half] + 0.5}]
         rect metal4 [expr {$mim_x + 6.43}] [expr {$mim_y - 1.5}] $right [expr {$mim_y + 1.5}]
         pin T metal4 [expr {$right - 3.0}] [expr {$mim_y - 1.5}] $right [expr {$mim_y + 1.5}]
+
+        # Filter capacitor above the row, gate on the filtered node
+        # Its gate bars take both resistors' upper ends, and its channel ends
+        # and ring go to VSS through a riser at the cell's left edge, which
+        # its gate link must clear.
+        set ground 0.5
+        set filter_pitch [expr {12 + 0.29}]
+        set filter_x [expr {$ground + 1.5 + 3 * $filter_pitch + 0.655}]
+        set filter_y [expr {$r5_ring + 0.73 + 12.87}]
+        set filter_bottom [expr {$filter_y - 12.0}]
+        lassign [nfet M3 $filter_x 24 12 6 $filter_y] m3_left m3_right m3_link
+        riser $ground [expr {$filter_y + 0.5}] VSS
+        rect metal2 [expr {$ground - 0.16}] [expr {$filter_y - 0.5}] [expr {$filter_x + 3 * $filter_pitch + 0.16}] [expr {$filter_y + 0.5}]
+        rect via1 [expr {$ground - 0.13}] [expr {$filter_y - 0.4}] [expr {$ground + 0.13}] [expr {$filter_y + 0.4}]
+        for {set index 0} {$index <= 6} {incr index} {
+            stripe_via [expr {$filter_x + ($index - 3) * $filter_pitch}] [expr {$filter_y - 0.45}] [expr {$filter_y + 0.45}]
+        }
+        set tie [expr {$m3_left + 0.085}]
+        set ring_low [expr {$filter_bottom - 0.87}]
+        ring_tie $tie $ring_low [expr {$ring_low + 0.17}]
+        rect metal1 [expr {$ground - 0.16}] [expr {$ring_low - 0.06}] $tie [expr {$ring_low + 0.23}]
+        foreach end [list $r5_last $r1_x] bottom_end [list [lindex $r5_high 0] [expr {$r1_y + 3.0}]] {
+            rect metal1 [expr {$end - 0.145}] $bottom_end [expr {$end + 0.145}] [expr {$filter_bottom - 0.16}]
+        }
 
         save varactor
         writeall force {*}[cellname list children varactor]

@@ -103,7 +103,7 @@ test core-wiring-garbled "a capacitor without a value, or no core, fails" -body 
     puts $channel ".subckt other A1 VSS\nc1 A1 VSS 1f\n.ends"
     close $channel
     list [catch {core::tank_wiring [file join $folder bad.spice]}] [catch {core::tank_wiring [file join $folder none.spice]} message] \
-        [string match "*holds no subcircuit lowtrio_core" $message]
+        [string match "*has no complete subcircuit lowtrio_core" $message]
 } -result {1 1 1}
 
 test core-missing "a missing run fails with its file name" -body {

@@ -47,6 +47,20 @@ test rising-edge-only "falling crossings are not counted" -body {
     list [llength $crossings] [lindex $crossings 0]
 } -result {2 0.5}
 
+test mean-window "the mean takes only the window's samples" -body {
+    list [measure::mean {0 1 2 3 4 5} {1 1 4 6 2 2} 2 3] [measure::mean {0 1 2 3 4 5} {1 1 4 6 2 2} 0 1]
+} -result {5.0 1.0}
+
+test mean-sine "a sine on an offset of 0.45 V means 0.45 V over whole periods" -body {
+    lassign [sine 4e9 0.3 10e-9 1e-12] times values
+    set shifted [lmap value $values {expr {$value + 0.45}}]
+    format %.4f [measure::mean $times $shifted 1e-9 9e-9]
+} -result 0.4500
+
+test mean-empty "a window with no samples fails" -body {
+    measure::mean {0 1 2} {1 2 3} 5 6
+} -returnCodes error -result "no samples between 5 and 6 s"
+
 test swing-known "0.3 V amplitude gives 0.6 Vpp" -body {
     lassign [sine 4e9 0.3 10e-9 1e-12] times values
     set swing [measure::swing $times $values 1e-9 9e-9]
@@ -155,11 +169,54 @@ test phase-noise-garbled "a source with missing terms fails" -body {
     measure::phase_noise {{1e13 0.0 1e-23}} 1e6
 } -returnCodes error -match glob -result "*needs h_rms*"
 
+# A 4.04 GHz carrier and a probe with 0.5 V of it on 0.3 V, on uneven steps
+proc carrier_case {} {
+    set times {}
+    set carrier {}
+    set probe {}
+    set omega [expr {2.0 * acos(-1.0) * 4.04e9}]
+    set t 0.0
+    set index 0
+    while {$t < 10e-9} {
+        lappend times $t
+        lappend carrier [expr {sin($omega * $t)}]
+        lappend probe [expr {0.3 + 0.5 * sin($omega * $t + 1.0)}]
+        set t [expr {$t + ($index % 4 == 0 ? 0.5e-12 : 2e-12)}]
+        incr index
+    }
+    return [list $times $carrier $probe]
+}
+
+test period-mean-ripple "a carrier ripple averages out over whole periods" -body {
+    lassign [carrier_case] times carrier probe
+    format %.4f [measure::period_mean $times $probe $carrier 2e-9 8e-9]
+} -result 0.3000
+
+test period-mean-plain "the plain sample mean of the same window is biased" -body {
+    lassign [carrier_case] times carrier probe
+    expr {abs([measure::mean $times $probe 2e-9 8e-9] - 0.3) > 1e-3}
+} -result 1
+
+test period-mean-short "a window with fewer than two crossings fails" -body {
+    lassign [carrier_case] times carrier probe
+    measure::period_mean $times $probe $carrier 2e-9 2.2e-9
+} -returnCodes error -match glob -result "fewer than two rising crossings*"
+
+test period-mean-lengths "unequal lists fail" -body {
+    measure::period_mean {0 1} {0 1} {0} 0 1
+} -returnCodes error -result "time, value and carrier lists differ in length"
+
 test read-waves "a wrdata file reads into named columns" -body {
     set path [write_waves [makeFile {} waves.txt] " time v(a) \n 0 0.1\n 1e-12 0.2\n 2e-12 0.3\n"]
     set waves [measure::read_waves $path]
     list [dict get $waves time] [dict get $waves v(a)]
 } -result {{0 1e-12 2e-12} {0.1 0.2 0.3}}
+
+test read-waves-repeated "a repeated name keeps its first column" -body {
+    set path [write_waves [makeFile {} repeated.txt] " time x1.a1 time v(b)\n 0 0.5 9 1\n 1e-12 0.6 8 2\n"]
+    set waves [measure::read_waves $path]
+    list [dict get $waves time] [dict get $waves x1.a1] [dict get $waves v(b)]
+} -result {{0 1e-12} {0.5 0.6} {1 2}}
 
 test read-waves-missing "a missing file fails with its name" -body {
     measure::read_waves /nonexistent/waves.txt

@@ -4,33 +4,12 @@ package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Instance lines of one subcircuit, continuations joined and comments dropped
+source [file join $root bench netlist.tcl]
+
+# Ports and instance lines of one subcircuit, each line with single spaces
 proc subckt_lines {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set body {}
-    set inside 0
-    foreach line $lines {
-        set line [regsub -all {\s+} [string trim $line] " "]
-        if {[regexp -nocase "^\\.subckt $name\\M(.*)" $line -> ports]} {
-            set inside 1
-            lappend body "ports [string trim $ports]"
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            return $body
-        } elseif {$inside && $line ne "" && ![string match {\**} $line]} {
-            lappend body $line
-        }
-    }
-    error "$path has no complete subckt $name"
+    lassign [netlist::subckt $path $name] ports body
+    return [concat [list "ports [join $ports]"] [lmap words $body {join $words}]]
 }
 
 # Lines other than the prescaler instance
@@ -61,6 +40,6 @@ test vco-differs "a changed line of the macro top is seen" -body {
 
 test vco-missing "a missing subckt fails" -body {
     subckt_lines [file join $root bench vco.spice] lowtrio
-} -returnCodes error -match glob -result "*has no complete subckt lowtrio"
+} -returnCodes error -match glob -result "*has no complete subcircuit lowtrio"
 
 cleanupTests
