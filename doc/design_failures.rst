@@ -117,9 +117,9 @@ In a clean-clone CI run of an intermediate commit of the phase-noise rebuild (no
 Gate pushes aliased by a four-segment design
 --------------------------------------------
 
-The noise bench first pushed M, the varactor gates and the switch and buffer gates in four segments with the signs of a Hadamard design (++--, +-+-, +--+). The third contrast is also the interaction of the first two, so the change of the M pushing's effect with the varactor push, which grows with the square of the pushes, fell on the switch and buffer gates' factor, which is small beside it. Its reading moved by -148 to +305% between the convergence runs and the buffer group's share by -0.53 dB in even mode, and the record ended FAILED on that figure. The bench now pushes M and the varactor gates over four segments as a full two-factor design and the switch and buffer gates alone over two more; in the convergence record of ca4ba28 the gates' pushing in even mode moves by at most 1.2% and every share by at most 0.15 dB (``doc/phase_noise.rst``). The bench takes 24 ns more a run.
+The noise bench first pushed M, the varactor gates and the switch and buffer gates in four segments with the signs of a Hadamard design (++--, +-+-, +--+). The third contrast is also the interaction of the first two, so the change of the M pushing's effect with the varactor push, which grows with the square of the pushes, fell on the switch and buffer gates' factor, which is small beside it. Its reading moved by -148 to +305% between the convergence runs and the buffer group's share by -0.53 dB in even mode, and the record ended FAILED on that figure. The bench now pushes M and the varactor gates over four segments as a full two-factor design and the switch and buffer gates alone over two more; in the convergence record of 6220b70 the gates' pushing in even mode moves by at most 1.2% and every share by at most 0.15 dB (``doc/phase_noise.rst``). The bench takes 24 ns more a run.
 
 Drift decks with relative includes
 ----------------------------------
 
-The drift check of ``make noise-convergence`` passed the noise run's folder to its decks as given, a path relative to the project, and each deck runs in its own folder, so ngspice found no header and all six drift runs stopped at once after the five noise runs of the record. ``drift::main`` now makes the path absolute (commit ca4ba28), and the drift check was run on its own on the record's base run.
+The drift check of ``make noise-convergence`` passed the noise run's folder to its decks as given, a path relative to the project, and each deck runs in its own folder, so ngspice found no header and all six drift runs stopped at once after the five noise runs of the record. ``drift::main`` now makes the path absolute (in commit 6220b70), and in the record of that commit the drift check ran as the last step of ``make noise-convergence`` and passed.

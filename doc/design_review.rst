@@ -144,7 +144,7 @@ The first circuit was reviewed once it had landed, with runs of its own fixture 
 Fourth review
 -------------
 
-The signed-off circuit was reviewed for the figures that must hold on silicon. U1 to U3 concern the phase-noise estimate and the noise at its causes. Unless a row says otherwise, the figures of each fix come from the clean-clone CI run of commit ca4ba28 named in the README, at every corner that its bench runs, with the drawn core simulated from its merged C-only extraction and the other blocks from their schematics. The first cuts and attempts that a row names were run with ``signoff sim`` on intermediate commits of this change, which the history does not keep, or on copies, as ``doc/phase_noise.rst`` and ``doc/design_failures.rst`` say.
+The signed-off circuit was reviewed for the figures that must hold on silicon. U1 to U3 concern the phase-noise estimate and the noise at its causes. Unless a row says otherwise, the figures of each fix come from the clean-clone CI run of commit 6220b70 named in the README, at every corner that its bench runs, with the drawn core simulated from its merged C-only extraction and the other blocks from their schematics. The first cuts and attempts that a row names were run with ``signoff sim`` on intermediate commits of this change, which the history does not keep, or on copies, as ``doc/phase_noise.rst`` and ``doc/design_failures.rst`` say.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ The signed-off circuit was reviewed for the figures that must hold on silicon. U
    * - U2
      - The estimate did not converge (T4): the tail's share in expansion mode at tt moved 6 dB for each halving of the injected charge, because the fixture's seeded ``trrandom`` sources stopped updating at a later injection in the injected run and not in the reference, and the bench read the frequency offset that this left as sensitivity at M. A separate fault was found while this was mended: ``.noise`` ran at an operating point where EN was still low, so the tail and pairs were off and their densities were those of idle devices.
      - Serious: sets the CI figure
-     - The runs of a pair carry no random source: the oscillator starts from a deterministic current pulse, with EN high from the operating point on, and the bench stops when the swing moves more than 3% over the injections. The offset term comes from pushing a DC current of 200 uA into M (h_dc = 2 pi df/dI), which has no numerical floor, and the white terms from eight injections of 2 fC at A1 and at M in 4 ns windows at a 2 ps step. The pair devices' white noise is weighted by their conduction over the cycle. ``make noise-convergence`` records each sensitivity and share against halved and doubled charge and pushing, a halved step and 40 ns windows at M, and the tank's share against a seeded transient-noise run (``doc/phase_noise.rst``). The pushes are six segments, so that the interaction of the M and varactor pushes falls on no factor (a four-segment design folded it onto the switch and buffer gates' factor). In the clean-clone CI run named in the README the bench took 345 to 347 s of CPU and 330 to 336 s of wall time a corner (GNU time of its ngspice runs), against about 1,490 s of wall time a corner in the CI run of 1003544. Run beside each other at tt on one machine under GNU time, the bench of ca4ba28 took 327 s of CPU and that of 1003544 987 s, 0.33 of it.
+     - The runs of a pair carry no random source: the oscillator starts from a deterministic current pulse, with EN high from the operating point on, and the bench stops when the swing moves more than 3% over the injections. The offset term comes from pushing a DC current of 200 uA into M (h_dc = 2 pi df/dI), which has no numerical floor, and the white terms from eight injections of 2 fC at A1 and at M in 4 ns windows at a 2 ps step. The pair devices' white noise is weighted by their conduction over the cycle. ``make noise-convergence`` records each sensitivity and share against halved and doubled charge and pushing, a halved step and 40 ns windows at M, and the tank's share against a seeded transient-noise run (``doc/phase_noise.rst``). The pushes are six segments, so that the interaction of the M and varactor pushes falls on no factor (a four-segment design folded it onto the switch and buffer gates' factor). In the clean-clone CI run named in the README the bench took 423 to 429 s of CPU and 413 to 431 s of wall time a corner (GNU time of its ngspice runs), against about 1,490 s of wall time a corner in the CI run of 1003544. Run beside each other at tt on one machine under GNU time, the bench of 6220b70 took 368 s of CPU and that of 1003544 1,277 s, 0.29 of it.
      - ``noise`` at every corner, ``make noise-convergence`` outside CI
    * - U3
      - The tail's gate filter had its corner near 40 MHz, so the reference's noise at 1 MHz reached M multiplied by the mirror ratio (218 pA/rtHz at tt). Switching the tail's source at EN kicks 0.3 to 0.4 pC onto its gate, which a slow filter takes hundreds of ns to recover, and the settle bench reads within 80 ns.

@@ -60,7 +60,7 @@ Every device inside the macro is counted once, in the group of the instance that
 Results
 -------
 
-The noise bench in the clean-clone CI run of commit ca4ba28 named in the README (extracted core, schematic blocks around it; its tt shares equal those of the base run of ``make noise-convergence`` below, and its tt sensitivities agree with that run's within 0.04%), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
+The noise bench in the clean-clone CI run of commit 6220b70 named in the README (extracted core, schematic blocks around it; its tt shares equal those of the base run of ``make noise-convergence`` below, and its tt sensitivities agree with that run's within 0.05%), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
 
 .. list-table::
    :header-rows: 1
@@ -188,12 +188,12 @@ The noise bench in the clean-clone CI run of commit ca4ba28 named in the README 
 
 pn_worst is -111.37 at tt, -109.26 at ss_1v62_m20 and -109.25 dBc/Hz at ff_1v98_85, against the stretch row's -108 and the limit of -102. The pairs set it: their white noise near the carrier lies 6.6 to 11.4 dB above the tank's share at every band centre. At tt their offset part, the noise of their bias network and their flicker through the pushing by a current into the tank, is -117.5, -121.9 and -124.9 dBc/Hz (even, expansion, odd), 4.4 to 13.1 dB below their white part at the operating point (computed with the bench's own procedures from the tt run of the CI run, from its pushing at M and the core's densities at the offset). A version with the pairs' bias resistances halved did not lower the estimate (``doc/design_failures.rst``). The conduction weight of the pair devices is 0.80 to 0.88 at tt, 0.71 to 0.79 at ss_1v62_m20 and 0.91 to 0.97 at ff_1v98_85, where the swing is smallest against the pairs' overdrive; it lowers the core's share by 0.1 to 1.4 dB. Every other device keeps its operating-point density, so those shares are upper estimates.
 
-The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 8.0 to 13.9 dB below the tank's, under the 10 dB aimed at in every band centre at tt and ff_1v98_85. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of fcc1bf0 only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on fcc1bf0 with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.2 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.3 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on fcc1bf0 with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
+The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 8.0 to 13.9 dB below the tank's, under the 10 dB aimed at in every band centre at tt and ff_1v98_85. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of the attempt's run only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on an intermediate commit of this change, not kept in the history, with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.2 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.3 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on the same intermediate commit with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
 
 Convergence
 -----------
 
-``make noise-convergence`` runs the noise bench at tt five times: the base run (2 fC, 200 uA at M, 4 uA a varactor gate, 1 uA a switch or buffer gate, 2 ps maximum step, 4 ns windows at M), ``half`` and ``double`` (``--at scale=0.5`` and ``2``, which scale the injected charge and every push together), ``step`` (``--at max_step=1p``) and ``long_m`` (``--at m_window=40n``, eight injections at M 40 ns apart). It compares every sensitivity and share of each mode with the base run against 10% and 0.5 dB, and the mean ISF at M over the 40 ns windows with the pushing at M against 2 dB, then runs the drift check of the next section. The record below is from its run on the bench and circuit of commit ca4ba28 (extracted core, schematic blocks). The five noise runs are from ``make noise-convergence`` itself; its drift check stopped at once in that run, because the drift decks named their include files by a path relative to the project's folder while each deck runs in its own folder, which ca4ba28 mends, and the drift check was then run on its own on the base run of the record (``drift::main`` with six ngspice processes at a time).
+``make noise-convergence`` runs the noise bench at tt five times: the base run (2 fC, 200 uA at M, 4 uA a varactor gate, 1 uA a switch or buffer gate, 2 ps maximum step, 4 ns windows at M), ``half`` and ``double`` (``--at scale=0.5`` and ``2``, which scale the injected charge and every push together), ``step`` (``--at max_step=1p``) and ``long_m`` (``--at m_window=40n``, eight injections at M 40 ns apart). It compares every sensitivity and share of each mode with the base run against 10% and 0.5 dB, and the mean ISF at M over the 40 ns windows with the pushing at M against 2 dB, then runs the drift check of the next section. The record below is from its run on a clean clone of commit 6220b70 (extracted core, schematic blocks), which ran the five noise runs and then the drift check, and ended with "every figure within its bound" and exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -235,14 +235,14 @@ Convergence
      - -111.39
      - -111.41
 
-In ``long_m`` the mean ISF at M over 40 ns windows agrees with the pushing at M within -0.50, +0.20 and +0.01 dB (even, expansion, odd), and pn_worst reads -111.36 dBc/Hz. Every sensitivity that the estimate relies on, every share and the total are within their bounds, and the finding of T4 (``noise_isf_m``) is closed.
+In ``long_m`` the mean ISF at M over 40 ns windows agrees with the pushing at M within -0.50, +0.20 and 0.00 dB (even, expansion, odd), and pn_worst reads -111.36 dBc/Hz. Every sensitivity that the estimate relies on, every share and the total are within their bounds, and the finding of T4 (``noise_isf_m``) is closed.
 
-The switch and buffer gates share one push factor, whose pushing is a bound. Since the bench pushes them in two segments of their own, their pushing in even mode, where the buffer gates' share is largest (-139.2 to -139.4 dBc/Hz over the five runs), moves by at most 1.2% between the runs; an earlier four-segment design folded the interaction of the M and varactor pushes onto this factor and moved it by up to 305%. In expansion and odd mode these gates move the frequency by 0.1 to 2.4 MHz/V, so that the pushes of 4 to 43 mV move it by 30 kHz at most, and the reading moves by 9 to 17% in expansion mode in ``half`` and ``double`` and changes sign in odd mode between the runs; the record lists these readings as over their bound, and they are bounds only. The gates' own shares there are -150.5 to -185.7 dBc/Hz over the five runs, 39 dB or more below the total, and the switch and buffer groups' shares moved by at most 0.05 dB. Every figure that the record judges is within its bound; ``make noise-convergence`` itself ended at its drift step, which passed when run on its own (next section).
+The switch and buffer gates share one push factor, whose pushing is a bound. Since the bench pushes them in two segments of their own, their pushing in even mode, where the buffer gates' share is largest (-139.2 to -139.4 dBc/Hz over the five runs), moves by at most 1.2% between the runs; an earlier four-segment design folded the interaction of the M and varactor pushes onto this factor and moved it by up to 305%. In expansion and odd mode these gates move the frequency by 0.1 to 2.4 MHz/V, so that the pushes of 4 to 43 mV move it by 30 kHz at most, and the reading moves by 9 to 17% in expansion mode in ``half`` and ``double`` and changes sign in odd mode between the runs; the record lists these readings as over their bound, and they are bounds only. The gates' own shares there are -150.5 to -185.7 dBc/Hz over the five runs, 39 dB or more below the total, and the switch and buffer groups' shares moved by at most 0.05 dB. Every figure that the record judges is within its bound, and the drift step of the same run passed (next section).
 
 Transient-noise check of the tank's share
 -----------------------------------------
 
-The drift check (``drift::main`` in ``bench/noise_drift.tcl``, the last step of ``make noise-convergence``) runs the oscillator for 1.2 us at a 1 ps step with the fixture's four seeded ``trrandom`` tank-noise sources as its only noise, twice with different seeds, and reads the diffusion D of the phase difference between the two runs (D / (4 pi^2 fm^2) is the phase noise at fm that the sources make). It fails if a source stops updating in any 20 ns window, and if the tank's share scaled from the drift differs from the estimate's by more than 2 dB. It was run in all three modes at tt on the base run of the record above (commit ca4ba28, extracted core, schematic blocks): every source kept 800 updates in every 20 ns window in all six runs, and the tank's share from the transient agrees with the estimate within 0.76 dB.
+The drift check (``drift::main`` in ``bench/noise_drift.tcl``, the last step of ``make noise-convergence``) runs the oscillator for 1.2 us at a 1 ps step with the fixture's four seeded ``trrandom`` tank-noise sources as its only noise, twice with different seeds, and reads the diffusion D of the phase difference between the two runs (D / (4 pi^2 fm^2) is the phase noise at fm that the sources make). It fails if a source stops updating in any 20 ns window, and if the tank's share scaled from the drift differs from the estimate's by more than 2 dB. It ran in all three modes at tt on the base run of the record above, as the last step of the same ``make noise-convergence`` (commit 6220b70, extracted core, schematic blocks): every source kept 800 updates in every 20 ns window in all six runs, and the tank's share from the transient agrees with the estimate within 0.76 dB.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,6 @@ The drift check (``drift::main`` in ``bench/noise_drift.tcl``, the last step of 
      - -119.20 / -119.96
      - +0.76
 
-Each drift run took 828 to 849 s of user CPU (GNU time of its ngspice run), 925 to 958 s of wall time with six runs at once.
+Each drift run took 1,038 to 1,055 s of user and system CPU (GNU time of its ngspice run) and 1,044 to 1,070 s of wall time, three runs at a time.
 
-CPU time of one noise run at tt, from the GNU time of its ngspice runs, in the record above: 289 s (base), 290 and 288 s (half, double), 558 s (step) and 929 s (long_m). On the same machine and at the same time, two ``signoff sim`` runs of the noise bench at tt under GNU time, each with its own three ngspice processes and six drift runs beside them, took 327 s of user and system CPU on ca4ba28 and 987 s on 1003544, whose bench the rebuild replaced: 0.33 of it. The bench of 1003544 took about 1,490 s of wall time a corner inside the CI run of 1003544 on another machine.
+CPU time of one noise run at tt, from the GNU time of its ngspice runs, in the record above: 341 s (base), 344 and 341 s (half, double), 696 s (step) and 1,111 s (long_m). On the same machine and at the same time, two ``signoff sim`` runs of the noise bench at tt under GNU time, each with its own three ngspice processes and three drift runs of that record beside them, took 368 s of user and system CPU on 6220b70 and 1,277 s on 1003544, whose bench the rebuild replaced: 0.29 of it (wall time 159 s and 451 s). The bench of 1003544 took about 1,490 s of wall time a corner inside the CI run of 1003544 on another machine.

@@ -83,7 +83,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit ca4ba28 (2026-12-25), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml` and ended with SIGNOFF PASS on both. The later commits change documents and `signoff/pending`, give the noise and core benches, the layout merge and the bench-top test one netlist reader (`bench/netlist.tcl`), and mend the index line of a planted fault's patch; after that change the merge wrote the same core netlist from the same extraction, and `signoff sim` runs of the noise and core benches at tt gave the same figures as this CI run. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The figures below come from a run of `.ci/run` on a clean clone of commit 6220b70 (2026-12-25), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml` and ended with SIGNOFF PASS on both. The later commit changes only documents, plots taken from this run and `signoff/pending`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V giv
 
 The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It passes DRC in KLayout and in Magic and matches its schematic in LVS, and its merged extraction holds 152 devices and 428 capacitances. signoff puts 3,092 fF of wiring on the whole core (`lowtrio_core.wiring_fF`), and the core bench finds 153.9 to 160.6 fF on the four tank nodes. That is well above the 70 fF a node that the plan allowed, because the 175 fF fixed capacitor of each bank quarter was removed and the drawn wiring now takes its place (see the design review, T3). The two calibration-reach rows above, which set that budget, are met. The planted missing via is caught by LVS.
 
-The phase noise is an estimate, which `doc/phase_noise.rst` describes with its convergence record. In the CI run the worst band centre is odd mode at ff_1v98_85 (-109.25 dBc/Hz), with expansion mode at ss_1v62_m20 at -109.26 and the worst at tt -111.37 (odd). The negm pairs' white noise near the carrier sets it at every band centre, 6.6 to 11.4 dB above the tank's share. The tail's share lies 8.0 to 13.9 dB below the tank's, short of the 10 dB aimed at in the six band centres at tt and ff_1v98_85, and the varactor group's 5.3 to 8.3 dB below it, short of the 6 dB aimed at in four; both stay open in `signoff/pending` after three recorded attempts each. The datasheet gives every source's share at the nine band centres. In `make noise-convergence` at tt (outside CI, on ca4ba28, extracted core with schematic blocks) every sensitivity that the estimate relies on moved by at most 1.8%, every share by at most 0.15 dB and the total by at most 0.04 dB when the injected charge and the pushes were halved or doubled and when the time step was halved (the switch and buffer gates' shared pushing, a bound, moved more in expansion and odd mode, where it is under 2.4 MHz/V), and a seeded transient-noise run agreed with the tank's share within 0.76 dB in each mode.
+The phase noise is an estimate, which `doc/phase_noise.rst` describes with its convergence record. In the CI run the worst band centre is odd mode at ff_1v98_85 (-109.25 dBc/Hz), with expansion mode at ss_1v62_m20 at -109.26 and the worst at tt -111.37 (odd). The negm pairs' white noise near the carrier sets it at every band centre, 6.6 to 11.4 dB above the tank's share. The tail's share lies 8.0 to 13.9 dB below the tank's, short of the 10 dB aimed at in the six band centres at tt and ff_1v98_85, and the varactor group's 5.3 to 8.3 dB below it, short of the 6 dB aimed at in four; both stay open in `signoff/pending` after three recorded attempts each. The datasheet gives every source's share at the nine band centres. In `make noise-convergence` at tt (outside CI, on a clean clone of 6220b70, extracted core with schematic blocks) every sensitivity that the estimate relies on moved by at most 1.8%, every share by at most 0.15 dB and the total by at most 0.04 dB when the injected charge and the pushes were halved or doubled and when the time step was halved (the switch and buffer gates' shared pushing, a bound, moved more in expansion and odd mode, where it is under 2.4 MHz/V), and a seeded transient-noise run agreed with the tank's share within 0.76 dB in each mode.
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`; they were run on the circuit before the phase-noise rebuild and not run again. At slow transistors with low R and C, both overlaps fell to 1.3 to 1.4% there (open in `signoff/pending`), while the bands still joined. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in a `signoff sim` run of the bands bench on a copy (extracted core, schematic blocks), as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
 
@@ -137,23 +137,23 @@ The model, logic and flow rows come from the same CI run. The model bench fits e
 
 ### Bench wall and CPU times in the CI run
 
-These times come from the CI run of ca4ba28 named above, on a machine of 8 cores, as `bench/times.tcl` printed them there. A run's wall time spans its folder's files. Its CPU time is the user and system time of its ngspice runs, which GNU time writes beside each deck that a command bench (bands, noise, model, search) runs. The deck benches are run by signoff itself, one ngspice process each, and leave no CPU record, so their CPU time is not measured ("-"); the fsm and flow benches run no ngspice. signoff runs eight benches at a time and each command bench up to three ngspice processes, so the cores were shared throughout and each wall time is longer than the bench takes alone.
+These times come from the CI run of 6220b70 named above, on a machine of 8 cores, as `bench/times.tcl` printed them there. A run's wall time spans its folder's files. Its CPU time is the user and system time of its ngspice runs, which GNU time writes beside each deck that a command bench (bands, noise, model, search) runs. The deck benches are run by signoff itself, one ngspice process each, and leave no CPU record, so their CPU time is not measured ("-"); the fsm and flow benches run no ngspice. signoff runs eight benches at a time and each command bench up to three ngspice processes, so the cores were shared throughout and each wall time is longer than the bench takes alone.
 
 | Bench | Run | Wall time (s) | CPU time (s) |
 |---|---|---|---|
-| noise | each corner | 330 to 336 | 345 to 347 |
-| model | tt, ss_1v62_m20, ff_1v98_85 | 555, 556, 535 | 594, 586, 589 |
-| bands | each corner | 505 to 519 | 625 to 636 |
-| search | tt | 343 | 560 |
-| whole | tt, ss_1v62_m20, ff_1v98_85 | 394, 386, 305 | - |
-| whole | tt, each of 8 samples | 173 to 282 | - |
-| settle | tt, ss_1v62_m20, ff_1v98_85 | 401, 353, 360 | - |
-| supply | tt | 315 | - |
-| flow | once | 208 | - |
-| prescaler | each corner | 90 to 91 | - |
-| codes | each corner | 79 to 89 | - |
-| fsm | once | 29 | - |
-| buffer | each corner | 10 to 11 | - |
-| core (`lowtrio_core.toml`) | each corner | 33 to 35 | - |
+| noise | each corner | 413 to 431 | 423 to 429 |
+| model | tt, ss_1v62_m20, ff_1v98_85 | 676, 675, 661 | 740, 743, 744 |
+| bands | each corner | 617 to 649 | 767 to 772 |
+| search | tt | 433 | 688 |
+| whole | tt, ss_1v62_m20, ff_1v98_85 | 486, 470, 410 | - |
+| whole | tt, each of 8 samples | 223 to 366 | - |
+| settle | tt, ss_1v62_m20, ff_1v98_85 | 464, 442, 415 | - |
+| supply | tt | 333 | - |
+| flow | once | 229 | - |
+| prescaler | each corner | 114 to 117 | - |
+| codes | each corner | 112 to 113 | - |
+| fsm | once | 30 | - |
+| buffer | each corner | 13 to 14 | - |
+| core (`lowtrio_core.toml`) | each corner | 48 to 49 | - |
 
-The whole `.ci/run` took 30 minutes of wall time and 195 minutes of user CPU (`time .ci/run`), against an aim of 30 minutes and a limit of 120. The spec group of `lowtrio.toml` took 20 minutes and its fault check 8 minutes, most of it the bank weight slip, which runs the model bench again at every corner. The noise bench, which set the length of the runs before the phase-noise rebuild at about 1,490 s a corner, now takes about 346 s of CPU and 333 s of wall time a corner; its time step (2 ps) is printed as `max_step_ps`, and a 1 ps run moved the estimate by at most 0.04 dB (`doc/phase_noise.rst`). Run beside each other at tt on one machine, the noise bench of ca4ba28 took 327 s of CPU and that of 1003544 987 s. This machine is faster than the one of the earlier CI runs: the bands bench took 625 to 636 s of CPU a corner here against 928 to 949 s in the CI run of an earlier commit with the same bands bench and circuit, so the 30 minutes here would be about 45 there if every bench scaled as the bands bench does. Each bench's time-out in `signoff/lowtrio.toml` allows at least about 1.5 times its time in the CI run of that earlier commit.
+The whole `.ci/run` took 37 minutes of wall time and 245 minutes of user CPU (`time .ci/run`), 7 minutes over the aim of 30 and within the limit of 120. The spec group of `lowtrio.toml` took 24 minutes and its fault check 11 minutes, most of it the bank weight slip, which runs the model bench again at every corner. The noise bench, which set the length of the runs before the phase-noise rebuild at about 1,490 s a corner, now takes about 426 s of CPU and 421 s of wall time a corner; its time step (2 ps) is printed as `max_step_ps`, and a 1 ps run moved the estimate by at most 0.04 dB (`doc/phase_noise.rst`). Run beside each other at tt on one machine, the noise bench of 6220b70 took 368 s of CPU and that of 1003544 1,277 s. This machine is faster than the one of the earlier CI runs: the bands bench took 767 to 772 s of CPU a corner here against 928 to 949 s in the CI run of an earlier commit with the same bands bench and circuit, so the 37 minutes here would be about 45 there if every bench scaled as the bands bench does. Each bench's time-out in `signoff/lowtrio.toml` allows at least about 1.5 times its time in the CI run of that earlier commit.
