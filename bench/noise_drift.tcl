@@ -103,7 +103,8 @@ proc drift::updates {times values window step} {
     set count 0
     set previous [lindex $values 0]
     foreach t $times value $values {
-        if {$t > $windowEnd} {
+        # A gap in the time points closes every window that it spans
+        while {$t > $windowEnd} {
             lappend counts $count
             set count 0
             set windowEnd [expr {$windowEnd + $window}]

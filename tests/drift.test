@@ -83,6 +83,20 @@ test updates-frozen "a source that freezes reads no updates in its late windows"
     lindex [drift::updates $times $values 20e-9 25e-12] 0
 } -result 0
 
+test updates-gap "a gap in the time points over a whole window reads no updates there" -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 80000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        if {$t > 30e-9 && $t < 65e-9} {
+            continue
+        }
+        lappend times $t
+        lappend values [expr {int($t / 25e-12)}]
+    }
+    drift::updates $times $values 20e-9 25e-12
+} -result {0 800}
+
 test updates-short "a run shorter than a window fails" -body {
     drift::updates {0 1e-9} {0 1} 20e-9 25e-12
 } -returnCodes error -result "the run is shorter than one update window"

@@ -83,7 +83,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit 6220b70 (2026-12-25), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml` and ended with SIGNOFF PASS on both. The later commit changes only documents, plots taken from this run and `signoff/pending`. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The figures below come from a run of `.ci/run` on a clean clone of commit 6220b70 (2026-12-25), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml` and ended with SIGNOFF PASS on both. The later commits change only documents, plots taken from this run and `signoff/pending`, and make the drift check of `make noise-convergence` (outside CI) count a window with no time points as one with no source updates, with a test of its own; the record in `doc/phase_noise.rst` was run before that mend, and every window of its six drift runs held 800 updates. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
