@@ -103,14 +103,20 @@ plot: layout
 	$(MAGIC) layout/plot.tcl </dev/null
 
 # Model parameters of each corner, copied from the model bench of the last signoff run
+# Set FROM to name that run in each header (FROM="the CI run of commit 1234abc")
 RUN := build/signoff/lowtrio/spec
+FROM :=
 MODEL_CORNERS := tt ss_1v62_m20 ff_1v98_85
 model-params:
 	@for corner in $(MODEL_CORNERS); do \
 	    source=$(RUN)/model/$$corner/params/lowtrio_params.svh; \
 	    test -s $$source || { echo "model-params: $$source is missing, run signoff first"; exit 1; }; \
 	    mkdir -p model/params/$$corner; \
-	    cp $$source model/params/$$corner/lowtrio_params.svh; \
+	    if [ -n "$(FROM)" ]; then \
+	        sed '1s|$$|, copied from $(FROM)|' $$source > model/params/$$corner/lowtrio_params.svh; \
+	    else \
+	        cp $$source model/params/$$corner/lowtrio_params.svh; \
+	    fi; \
 	    echo "model-params: $$corner from $$source"; \
 	done
 

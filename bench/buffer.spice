@@ -8,9 +8,11 @@ Lowtrio output buffer swing into the divider and prescaler
 vsupply vdd 0 {vdd}
 vbuffer vdd_buffer 0 {vdd}
 
-* Tank node A1 behind 200 ohm
+* Tank node A1 and the centre tap at its DC level, each behind 200 ohm
 vtank tank 0 dc 0.65 sin(0.65 0.25 {fin} 0)
 rtank tank a1 200
+vcentre centre 0 dc 0.65
+rcentre centre centre_tap 200
 
 * NBIAS from the 100 uA reference diode
 iref 0 nbias dc 100u
@@ -18,7 +20,7 @@ rref nbias 0 2meg
 xreference nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725
 
-xbuffer a1 outp outn nbias vdd_buffer 0 cml_buffer
+xbuffer a1 centre_tap outp outn nbias vdd_buffer 0 cml_buffer
 
 * Radio divider load on its own bias, always enabled
 iref_radio 0 nbias_radio dc 100u

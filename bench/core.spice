@@ -11,7 +11,7 @@ Lowtrio core with the coil model, every mode at code 0 and code 15
 xcore a1 a2 b1 b2 m en_outer en_inner sw_even sw_exp sw_odd
 + code0 code1 code2 code3 vtune vdd 0 lowtrio_core
 xcoil a1 a2 b1 b2 m coil
-xtail iref en m nbias vdd 0 tail_mirror
+xtail iref en en_outer en_inner m nbias vdd 0 tail_mirror
 
 * Supply and reference
 vsupply vdd_source 0 {vdd}

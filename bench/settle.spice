@@ -1,56 +1,58 @@
-Lowtrio settling after enable and after each of the six mode changes
+Lowtrio output settling after enable, after each of the six mode changes and after the no-pair state
 
 .include vco.spice
 .include fixture.spice
 
-* Enable at 10 ns in even mode, then expansion, odd, even, odd, expansion, even every 80 ns
+* Enable at 10 ns in even mode, then expansion, odd, even, odd, expansion, even
+* every 80 ns, then 160 ns with every mode line low and expansion at 730 ns
 .param edge = 100p
 .csparam enable_high = {vdd}
 
 x1 vdd 0 iref en en_outer en_inner sw_even sw_exp sw_odd
 + code3 code2 code1 code0 vtune presc_en outp outn presc lowtrio_vco
 
-* Enable, prescaler off, code 8, tune at mid supply
-ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})
-ren en_drive en 200
-vpresc presc_drive 0 0
-rpresc presc_drive presc_en 200
-vcode3 code3_drive 0 {vdd}
-rcode3 code3_drive code3 200
+* Drive every control line through a kit buffer
+ven en_level 0 pwl(0 0 10n 0 {10n + edge} {vdd})
+xen en_level 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+vpresc presc_level 0 0
+xpresc presc_level 0 0 vdd vdd presc_en sky130_fd_sc_hd__buf_2
+vcode_high code_high 0 {vdd}
+xcode3 code_high 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 vcode_low code_low 0 0
-rcode2 code_low code2 200
-rcode1 code_low code1 200
-rcode0 code_low code0 200
-vtune_drive tune_drive 0 {vdd / 2}
-rtune tune_drive vtune 500
-ctune vtune 0 0.5p
+xcode2 code_low 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xcode1 code_low 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xcode0 code_low 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 
 * Mode lines
-vouter outer_drive 0 pwl(0 {vdd} 90n {vdd} {90n + edge} 0 170n 0 {170n + edge} {vdd}
-+ 410n {vdd} {410n + edge} 0 490n 0 {490n + edge} {vdd})
-router outer_drive en_outer 200
-vinner inner_drive 0 pwl(0 0 90n 0 {90n + edge} {vdd} 170n {vdd} {170n + edge} 0
-+ 410n 0 {410n + edge} {vdd} 490n {vdd} {490n + edge} 0)
-rinner inner_drive en_inner 200
-veven even_drive 0 pwl(0 {vdd} 90n {vdd} {90n + edge} 0 250n 0 {250n + edge} {vdd}
-+ 330n {vdd} {330n + edge} 0 490n 0 {490n + edge} {vdd})
-reven even_drive sw_even 200
-vexp exp_drive 0 pwl(0 0 90n 0 {90n + edge} {vdd} 170n {vdd} {170n + edge} 0
-+ 410n 0 {410n + edge} {vdd} 490n {vdd} {490n + edge} 0)
-rexp exp_drive sw_exp 200
-vodd odd_drive 0 pwl(0 0 170n 0 {170n + edge} {vdd} 250n {vdd} {250n + edge} 0
+vouter outer_level 0 pwl(0 {vdd} 90n {vdd} {90n + edge} 0 170n 0 {170n + edge} {vdd}
++ 410n {vdd} {410n + edge} 0 490n 0 {490n + edge} {vdd} 570n {vdd} {570n + edge} 0)
+xouter outer_level 0 0 vdd vdd en_outer sky130_fd_sc_hd__buf_2
+vinner inner_level 0 pwl(0 0 90n 0 {90n + edge} {vdd} 170n {vdd} {170n + edge} 0
++ 410n 0 {410n + edge} {vdd} 490n {vdd} {490n + edge} 0 730n 0 {730n + edge} {vdd})
+xinner inner_level 0 0 vdd vdd en_inner sky130_fd_sc_hd__buf_2
+veven even_level 0 pwl(0 {vdd} 90n {vdd} {90n + edge} 0 250n 0 {250n + edge} {vdd}
++ 330n {vdd} {330n + edge} 0 490n 0 {490n + edge} {vdd} 570n {vdd} {570n + edge} 0)
+xeven even_level 0 0 vdd vdd sw_even sky130_fd_sc_hd__buf_2
+vexp exp_level 0 pwl(0 0 90n 0 {90n + edge} {vdd} 170n {vdd} {170n + edge} 0
++ 410n 0 {410n + edge} {vdd} 490n {vdd} {490n + edge} 0 730n 0 {730n + edge} {vdd})
+xexp exp_level 0 0 vdd vdd sw_exp sky130_fd_sc_hd__buf_2
+vodd odd_level 0 pwl(0 0 170n 0 {170n + edge} {vdd} 250n {vdd} {250n + edge} 0
 + 330n 0 {330n + edge} {vdd} 410n {vdd} {410n + edge} 0)
-rodd odd_drive sw_odd 200
+xodd odd_level 0 0 vdd vdd sw_odd sky130_fd_sc_hd__buf_2
+
+* Tune at mid supply through a filtered source
+vtune_drive tune_drive 0 {vdd / 2}
+rtune tune_drive vtune 1k
+ctune vtune 0 5p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1.a1) v(x1.a2) v(x1.b1) v(x1.xtail.gate)
-tran 2p 570n 0 5p
-let a1_a2 = v(x1.a1) - v(x1.a2)
-let a1_b1 = v(x1.a1) - v(x1.b1)
+save v(outp) v(outn) v(x1.xtail.gate)
+tran 2p 810n 0 5p
+let out = v(outp) - v(outn)
 let tail_gate = v(x1.xtail.gate)
-wrdata settle.txt a1_a2 a1_b1 tail_gate
+wrdata settle.txt out tail_gate
 
 * Take the settled tail gate from the operating point with EN held high
 * The gate filter takes tens of microseconds, so the end of the run would

@@ -93,6 +93,8 @@ The mode lines select the band as follows.
      - odd
      - 1 0 0 0 1
 
+The tail runs only while EN and EN_OUTER or EN_INNER are high. With EN high and no pair enabled, as the calibration FSM holds the lines in reset, the macro draws no tail current and the tank rests near VSS, as it does with EN low.
+
 Operating conditions
 --------------------
 
@@ -171,7 +173,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - at most 8 (tt only)
      - extracted
      - supply, CI run
-   * - Swing to 90% after enable or a mode change
+   * - OUTP-OUTN swing to 90% after enable or a mode change, also after the no-pair state
      -
      - 7.0 ns
      - 8.5 ns (ff)
@@ -465,7 +467,7 @@ The FSM measures the middle band at code 8, then the neighbour band on the targe
 Model
 -----
 
-``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the ones that the model bench wrote at each corner, which ``make model-params`` copies from the last signoff run. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
+``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the ones that the model bench wrote at each corner, which ``make model-params`` copies from the last signoff run. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after enable, and the model applies it whenever a band is selected with EN high, so also after a change of band and after the no-pair state. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
 
 Layout
 ------

@@ -54,6 +54,9 @@ Edges on the noise-sample grid
 Converter starved at a high input common mode
    At ss, 1.62 V, -20 C with the low resistor and capacitor corner, the CML divider's output sat at 1.39 V with 0.43 V of swing, and cml_to_cmos never toggled. Its diode-connected PMOS loads held node x at 0.35 V, which left the NMOS pair 0.19 V of drain-source voltage, in triode, so node a never crossed the threshold of the second stage. The loads are now 8 um wide, the tail is 0.3 um long to keep the current near its old value, and the second-stage PMOS is 2.6 um wide to bring the duty cycle back near 50%. The prescaler bench divides by 32.000 at the three sign-off corners and the four crossings.
 
+Output slow to start after the no-pair state
+   With EN high and every mode line low, as the calibration FSM holds them in reset, no pair sank the tail current, so M and the four tank nodes rose to VDD and the buffer's input gate settled behind its coupling capacitor at that level. When the first pair started, the mean of A1 fell by about 1.1 V, the gate followed it and cut the input device off, and OUTP-OUTN came back only with the 61 kohm bias resistor's time constant. The settle bench, once it read OUTP-OUTN and held that state for 160 ns, gave 56.5 ns at tt against 50 ns. The settle bench had read only the tank pairs, and only after enables with a mode already set. The tail is now enabled by EN and either pair enable, so the tank rests near VSS while no pair is on. That alone gave 32.5 ns at tt, because the rise of the tank's mean at start-up, about 0.5 V, still offset the buffer's input for the same time constant, as it does after every enable. The buffer's reference gate is now coupled to the centre tap M in place of VSS, so a step of the tank's DC level moves both gates alike, and the bench gave 9, 17 and 9 ns at tt, ss_1v62_m20 and ff_1v98_85. These runs were ``signoff sim`` runs of the settle bench (extracted core, schematic blocks), the first two on the circuit before the fix and with the tail fix alone.
+
 Calibration FSM over its cell budget
 ------------------------------------
 

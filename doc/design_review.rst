@@ -170,3 +170,8 @@ The signed-off circuit was reviewed for the figures that must hold on silicon. U
      - Serious: sets the tail's share
      - A 2 Mohm and 52 pF gate filter (corner near 1.5 kHz), a MOS capacitor that gives back the channel charge at enable, and a timer that bypasses the filter resistor while EN is low and for about 90 ns after it rises. The tail is now 23 times its master (4.6 mA) for a larger swing. The settle bench reads the tail gate 50 ns after enable against its operating point with EN high, against 3 mV: 0.196 mV at tt, 0.784 mV at ss_1v62_m20 and 0.025 mV at ff_1v98_85. The tail's share is now its white noise near twice the carrier, -127.8 to -132.4 dBc/Hz over the nine band centres; it lies 8.0 to 13.9 dB below the tank's, under the 10 dB that was aimed at in six of the nine (every centre at tt and ff_1v98_85). A capacitor on M met the 10 dB (2 pF, the third recorded attempt) but raised the tank's and core's shares and pn_worst with them (``doc/phase_noise.rst``), so the budget stays open in ``signoff/pending`` as ``noise_tail_share``.
      - ``tail_gate_at_enable`` (own row, at most 3 mV) and ``settling`` at every corner, ``noise`` (``MODE_pn_tail_dbc``)
+   * - U4
+     - With EN high and no pair on, the tank sat at VDD and the AC-coupled buffer recovered at its bias time constant.
+     - Blocks ``settling``
+     - Tail gated by the pair enables, buffer reference gate on M.
+     - ``settling`` at every corner

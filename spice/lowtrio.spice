@@ -11,10 +11,10 @@
 xcoil a1 a2 b1 b2 m coil
 xcore a1 a2 b1 b2 m EN_OUTER EN_INNER SW_EVEN SW_EXP SW_ODD
 + CODE0 CODE1 CODE2 CODE3 VTUNE VDD VSS lowtrio_core
-xtail IREF EN m nbias VDD VSS tail_mirror
+xtail IREF EN EN_OUTER EN_INNER m nbias VDD VSS tail_mirror
 
 * Output buffer and its matched dummies
-xbuffer a1 OUTP OUTN nbias VDD VSS cml_buffer
+xbuffer a1 m OUTP OUTN nbias VDD VSS cml_buffer
 xdummy_a2 a2 VDD VSS buffer_dummy
 xdummy_b1 b1 VDD VSS buffer_dummy
 xdummy_b2 b2 VDD VSS buffer_dummy

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=IN}
-C {opin.sym} -200 -380 0 0 {name=p2 lab=OUTP}
-C {opin.sym} -200 -360 0 0 {name=p3 lab=OUTN}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=NBIAS}
-C {iopin.sym} -200 -320 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -200 -300 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -200 -380 0 0 {name=p2 lab=REF}
+C {opin.sym} -200 -360 0 0 {name=p3 lab=OUTP}
+C {opin.sym} -200 -340 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} -200 -320 0 0 {name=p5 lab=NBIAS}
+C {iopin.sym} -200 -300 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 -280 0 0 {name=p7 lab=VSS}
 T {CML output buffer} -200 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -330 0 0 {name=l_C1_c0 lab=gp}
@@ -17,8 +18,8 @@ C {lab_pin.sym} 100 -270 0 0 {name=l_C1_c1 lab=IN}
 T {0.4 pF, keeps 85% of the tank swing at the gate} 140 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l_C2_c0 lab=gn}
-C {lab_pin.sym} 520 -270 0 0 {name=l_C2_c1 lab=VSS}
-T {as C1, holds the reference gate} 560 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -270 0 0 {name=l_C2_c1 lab=REF}
+T {as C1, to the centre tap, so that a tank DC step moves both gates alike} 560 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 940 -300 0 0 {name=R1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -330 0 0 {name=l_R1_P lab=bias}
 C {lab_pin.sym} 940 -270 0 0 {name=l_R1_M lab=gp}

@@ -7,10 +7,12 @@ E {}
 T {Tail mirror} 0 -260 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=IREF}
 C {ipin.sym} 0 -180 0 0 {name=p2 lab=EN}
-C {iopin.sym} 0 -160 0 0 {name=p3 lab=M}
-C {iopin.sym} 0 -140 0 0 {name=p4 lab=NBIAS}
-C {iopin.sym} 0 -120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} 0 -100 0 0 {name=p6 lab=VSS}
+C {ipin.sym} 0 -160 0 0 {name=p3 lab=EN_OUTER}
+C {ipin.sym} 0 -140 0 0 {name=p4 lab=EN_INNER}
+C {iopin.sym} 0 -120 0 0 {name=p5 lab=M}
+C {iopin.sym} 0 -100 0 0 {name=p6 lab=NBIAS}
+C {iopin.sym} 0 -80 0 0 {name=p7 lab=VDD}
+C {iopin.sym} 0 -60 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2 L=2 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +112,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {bypasses R1 while EN is low and for about 90 ns after it rises} 2240 290 0 0 0.2 0.2 {}
+T {bypasses R1 while the tail is off and for about 90 ns after it starts} 2240 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 270 0 1 {name=l44 lab=gate}
 C {lab_pin.sym} 2220 330 0 1 {name=l45 lab=master}
 C {lab_pin.sym} 2220 300 0 1 {name=l46 lab=VSS}
@@ -164,20 +166,56 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M7 L=0.15 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {inverter, drives M5 and M15 in about 1 ns} 240 890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 870 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 220 930 0 1 {name=l69 lab=enable_n}
-C {lab_pin.sym} 220 900 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 180 900 0 0 {name=l71 lab=EN}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M8 L=0.15 W=8 nf=2 mult=1
+T {enable gate, tail on only while a pair is on, which otherwise lets it lift the tank to VDD} 240 890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 870 0 1 {name=l100a lab=VDD}
+C {lab_pin.sym} 220 930 0 1 {name=l100b lab=enable_n}
+C {lab_pin.sym} 220 900 0 1 {name=l100c lab=VDD}
+C {lab_pin.sym} 180 900 0 0 {name=l100d lab=EN}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M8 L=0.15 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {inverter} 640 890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 870 0 1 {name=l72 lab=enable_n}
-C {lab_pin.sym} 620 930 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 620 900 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 580 900 0 0 {name=l75 lab=EN}
+T {stacked at twice the width, drives M5 and M15 in about 1 ns} 640 890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 870 0 1 {name=l101a lab=enable_n}
+C {lab_pin.sym} 620 930 0 1 {name=l101b lab=enable_stack}
+C {lab_pin.sym} 620 900 0 1 {name=l101c lab=VSS}
+C {lab_pin.sym} 580 900 0 0 {name=l101d lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M23 L=0.15 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pull-up at half strength, turn-off is not timed} 240 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1170 0 1 {name=l102a lab=VDD}
+C {lab_pin.sym} 220 1230 0 1 {name=l102b lab=enable_pull}
+C {lab_pin.sym} 220 1200 0 1 {name=l102c lab=VDD}
+C {lab_pin.sym} 180 1200 0 0 {name=l102d lab=EN_OUTER}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M24 L=0.15 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as M23} 640 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1170 0 1 {name=l103a lab=enable_pull}
+C {lab_pin.sym} 620 1230 0 1 {name=l103b lab=enable_n}
+C {lab_pin.sym} 620 1200 0 1 {name=l103c lab=VDD}
+C {lab_pin.sym} 580 1200 0 0 {name=l103d lab=EN_INNER}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M25 L=0.15 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M8} 1040 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1170 0 1 {name=l104a lab=enable_stack}
+C {lab_pin.sym} 1020 1230 0 1 {name=l104b lab=VSS}
+C {lab_pin.sym} 1020 1200 0 1 {name=l104c lab=VSS}
+C {lab_pin.sym} 980 1200 0 0 {name=l104d lab=EN_OUTER}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M26 L=0.15 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M8} 1440 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1170 0 1 {name=l105a lab=enable_stack}
+C {lab_pin.sym} 1420 1230 0 1 {name=l105b lab=VSS}
+C {lab_pin.sym} 1420 1200 0 1 {name=l105c lab=VSS}
+C {lab_pin.sym} 1380 1200 0 0 {name=l105d lab=EN_INNER}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=M16 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,7 +229,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {resets the timer while EN is low} 1440 890 0 0 0.2 0.2 {}
+T {resets the timer while the tail is off} 1440 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 870 0 1 {name=l80 lab=timer}
 C {lab_pin.sym} 1420 930 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 900 0 1 {name=l82 lab=VSS}

@@ -4,11 +4,11 @@ Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -20
 
 ```
  IREF ─► tail_mirror ─(4.6 mA)─► M ── coil ── A1 A2 B1 B2
-                                              │  │  │  │
+            ▲ EN and (EN_OUTER or EN_INNER)   │  │  │  │
  lowtrio_core:  negm_pair x4   mode_switch x6   cap_bank x4   varactor x4
  EN_OUTER, EN_INNER ─► pair bias   SW_EVEN/EXP/ODD   CODE[3:0]   VTUNE
                                               │
- A1 ─(AC)─► cml_buffer ──► OUTP/OUTN ──► radio divider
+ A1, M ─(AC)─► cml_buffer ──► OUTP/OUTN ──► radio divider
                                └──► prescaler: cml_div2 ► cml_to_cmos ► tspc_div2 x4 ──► PRESC (f/32)
  CLK_REF, TARGET, WINDOW ──► cal_fsm ◄── PRESC, drives the mode lines, CODE and PRESC_EN
 ```
@@ -21,7 +21,7 @@ Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -20
 | middle | expansion | SW_EXP (A1-A2, B1-B2) | inner, EN_INNER | 2.06 nH |
 | high | odd | SW_ODD (A1-B1, A2-B2) | outer, EN_OUTER | 1.51 nH |
 
-CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners. After a code change the frequency settles to 0.1% within the time that the row code_settling states (at most 15 ns), so a calibration FSM must wait longer than that before it counts.
+CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners. After a code change the frequency settles to 0.1% within the time that the row code_settling states (at most 15 ns), so a calibration FSM must wait longer than that before it counts. The tail runs only while EN and EN_OUTER or EN_INNER are high, so with EN high and no pair enabled the macro draws no tail current and the tank rests near VSS, as it does with EN low.
 
 ## Layout
 
@@ -99,7 +99,7 @@ The figures below come from a run of `.ci/run` on a clean clone of commit 6220b7
 | phase_noise (estimate) | noise.pn_worst_dbc | -109.25 dBc/Hz | ff_1v98_85 | at most -102 | extracted | CI run |
 | phase_noise_stretch (estimate) | noise.pn_worst_dbc | -109.25 dBc/Hz | ff_1v98_85 | at most -108, stretch | extracted | CI run |
 | supply_current | supply.idd_max_ma | 7.60 mA | tt | at most 8 | extracted | CI run |
-| settling | settle.t90_max_ns | 8.5 ns | ff_1v98_85 | at most 50 | extracted | CI run |
+| settling (OUTP-OUTN) | settle.t90_max_ns | 8.5 ns | ff_1v98_85 | at most 50 | extracted | CI run |
 | tail_gate_at_enable (own row) | settle.tail_gate_error_mv | 0.784 mV | ss_1v62_m20 | at most 3 | extracted | CI run |
 | search_tt | search.wrong_modes | 0 | tt | at most 0 | extracted | CI run |
 | whole_modes | whole.modes_dividing | 3 | every corner | at least 3 | extracted | CI run |
