@@ -98,7 +98,9 @@ The tail runs only while EN and EN_OUTER or EN_INNER are high. With EN high and 
 Operating conditions
 --------------------
 
-Every figure holds from 1.62 to 1.98 V and from -20 to 85 C. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). The output drives the input of one cml_div2, the radio's divider, and the control lines are driven through sky130_fd_sc_hd buffers. The calibration runs on a 32 MHz reference.
+Every figure holds from 1.62 to 1.98 V and from -20 to 85 C. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). The output drives the input of one cml_div2, the radio's divider, and the control lines are driven through sky130_fd_sc_hd buffers. With a sky130_fd_sc_hd__buf_2 on each code line, settling exceeds 15 ns at ss_1v62_m20. The calibration runs on a 32 MHz reference.
+
+Hold EN low while VDD ramps, and raise it only after VDD has settled. If EN and a pair enable are high during a fast supply ramp, the oscillator does not start until the tail's gate filter has discharged through its resistor, which takes far longer than the settling time.
 
 The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on VSS, AC-coupled to the tank through a MIM capacitor, with its gate biased from a replica at VDD/2. With its body on VSS it works in inversion and depletion, which is as near to accumulation as an nfet_01v8 allows in this kit, so its capacitance falls as VTUNE rises.
 
@@ -187,7 +189,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - at most 3 (own row)
      - extracted
      - settle, CI run
-   * - Code settling to 0.1%
+   * - Code settling to 0.1%, each code line driven through 200 ohm with 50 ps edges
      - 4.88 ns (ff)
      - 6.20 ns
      - 8.84 ns (ss)

@@ -21,7 +21,7 @@ Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -20
 | middle | expansion | SW_EXP (A1-A2, B1-B2) | inner, EN_INNER | 2.06 nH |
 | high | odd | SW_ODD (A1-B1, A2-B2) | outer, EN_OUTER | 1.51 nH |
 
-CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners. After a code change the frequency settles to 0.1% within the time that the row code_settling states (at most 15 ns), so a calibration FSM must wait longer than that before it counts. The tail runs only while EN and EN_OUTER or EN_INNER are high, so with EN high and no pair enabled the macro draws no tail current and the tank rests near VSS, as it does with EN low.
+CODE[3:0] switches 18 fF units of MIM in binary steps (a set bit lowers the frequency), and VTUNE moves an nfet varactor whose gate bias follows a replica, so that its midpoint stays at VDD/2 over corners. After a code change the frequency settles to 0.1% within the time that the row code_settling states (at most 15 ns) when each code line is driven through 200 ohm with 50 ps edges, so a calibration FSM must wait longer than that before it counts. With a sky130_fd_sc_hd__buf_2 on each code line, settling exceeds 15 ns at ss_1v62_m20. The tail runs only while EN and EN_OUTER or EN_INNER are high, so with EN high and no pair enabled the macro draws no tail current and the tank rests near VSS, as it does with EN low.
 
 ## Layout
 
@@ -37,7 +37,7 @@ The picture is drawn by `make plot` (`layout/plot.tcl`, which needs ImageMagick)
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | in | 100 uA reference, drawn out of the pin |
-| EN | in | tail and bias enable |
+| EN | in | tail and bias enable. Hold EN low while VDD ramps, and raise it only after VDD has settled. If EN and a pair enable are high during a fast supply ramp, the oscillator does not start until the tail's gate filter has discharged through its resistor, which takes far longer than the settling time. |
 | EN_OUTER, EN_INNER | in | pair enables |
 | SW_EVEN, SW_EXP, SW_ODD | in | mode switches |
 | CODE3..CODE0 | in | capacitor bank code |
