@@ -107,7 +107,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit 6220b70, which ended with SIGNOFF PASS on both configurations. The benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit a35aaa1, which ended with SIGNOFF OPEN on ``signoff/lowtrio.toml``, whose one failed row (search_model at ss_1v62_m20) is listed in ``signoff/pending``, and with SIGNOFF PASS on ``signoff/lowtrio_core.toml``. The benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1
@@ -127,93 +127,93 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - extracted
      - bands, CI run
    * - Highest frequency of the high band
-     - 5.136 GHz (ss)
-     - 5.268 GHz
+     - 5.137 GHz (ss)
+     - 5.267 GHz
      -
      - at least 4.99
      - extracted
      - bands, CI run
    * - Overlap, low and middle
-     - 2.77% (ff)
-     - 4.63%
+     - 2.80% (ff)
+     - 4.65%
      -
      - at least 2
      - extracted
      - bands, CI run
    * - Overlap, middle and high
-     - 2.60% (ff)
-     - 4.32%
+     - 2.63% (ff)
+     - 4.33%
      -
      - at least 2
      - extracted
      - bands, CI run
    * - Varactor range over the code step
      - 1.73 (ss)
-     - 2.00
+     - 1.99
      -
      - at least 1
      - extracted
      - bands, CI run
    * - Output swing, worst mode and code
-     - 1.101 Vpp (ff)
-     - 1.291 Vpp
+     - 1.110 Vpp (ff)
+     - 1.285 Vpp
      -
      - at least 0.6
      - extracted
      - bands, CI run
    * - Phase noise at 1 MHz, worst band centre (estimate)
      -
-     - -111.37 dBc/Hz
-     - -109.25 dBc/Hz (ff)
+     - -111.35 dBc/Hz
+     - -108.97 dBc/Hz (ss)
      - at most -102
      - extracted
      - noise, CI run
    * - Supply current, prescaler off, worst mode
      -
-     - 7.60 mA
+     - 7.61 mA
      -
      - at most 8 (tt only)
      - extracted
      - supply, CI run
    * - OUTP-OUTN swing to 90% after enable or a mode change, also after the no-pair state
      -
-     - 7.0 ns
-     - 8.5 ns (ff)
+     - 9.0 ns
+     - 17.0 ns (ss)
      - at most 50
      - extracted
      - settle, CI run
    * - Tail gate 50 ns after enable, against its settled value
      -
-     - 0.196 mV
-     - 0.784 mV (ss)
+     - 0.129 mV
+     - 0.129 mV (tt)
      - at most 3 (own row)
      - extracted
      - settle, CI run
    * - Code settling to 0.1%, each code line driven through 200 ohm with 50 ps edges
-     - 4.88 ns (ff)
-     - 6.20 ns
-     - 8.84 ns (ss)
+     - 4.12 ns (ff)
+     - 5.68 ns
+     - 8.45 ns (ss)
      - at most 15
      - extracted
      - codes, CI run
    * - Calibration residual before fine tuning
      -
-     - 0.654%
-     - 0.745% (ff)
+     - 0.662%
+     - 0.756% (ff)
      - at most 1
      - model
      - model, CI run
    * - Model against transistors, worst check point
      -
      - 0.530%
-     - 0.631% (ff)
+     - 0.628% (ff)
      - at most 1
      - model against extracted
      - model, CI run
    * - Wrong modes of the band-centre searches
      -
      - 0
-     - 0 (every corner)
+     - 1 (ss), open in ``signoff/pending``
      - 0
      - model
      - model, CI run
@@ -226,7 +226,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - search, CI run
    * - FSM testbench failures
      -
-     - 0 of 6,945 checks
+     - 0 of 6,891 checks
      -
      - 0
      - RTL with the model
@@ -272,7 +272,7 @@ Bands
 
 .. image:: bands.png
 
-The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of 6220b70).
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of a35aaa1).
 
 Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
 
@@ -299,7 +299,7 @@ Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, band
 Frequency pushing and supply current
 ------------------------------------
 
-At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing`` at commit 6220b70, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
+At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing`` on a clean clone of commit a35aaa1, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -309,15 +309,15 @@ At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 
      - Pushing, MHz/V
      - Supply current at 1.8 V, mA
    * - low (even)
-     - 3.5001 / 3.4972 / 3.4942
+     - 3.5006 / 3.4977 / 3.4947
      - -16
-     - 7.60
+     - 7.61
    * - middle (expansion)
-     - 4.0407 / 4.0377 / 4.0344
-     - -18
+     - 4.0402 / 4.0374 / 4.0342
+     - -17
      - 7.58
    * - high (odd)
-     - 4.7108 / 4.7076 / 4.7042
+     - 4.7097 / 4.7067 / 4.7033
      - -18
      - 7.58
 
@@ -341,94 +341,94 @@ The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no
      - Buffer
    * - tt, low (even)
      - 3.501
-     - -111.6
-     - -123.5
-     - -112.1
-     - -131.5
-     - -129.1
+     - -111.7
+     - -123.6
+     - -112.2
+     - -130.9
+     - -129.2
      - -132.0
-     - -129.9
-     - -134.2
+     - -130.1
+     - -134.9
    * - tt, middle (expansion)
      - 4.042
-     - -111.5
+     - -111.6
      - -120.9
-     - -112.4
-     - -130.4
-     - -127.0
+     - -112.5
      - -129.1
-     - -130.1
-     - -133.5
+     - -127.1
+     - -129.2
+     - -130.2
+     - -133.7
    * - tt, high (odd)
-     - 4.714
-     - -111.4
+     - 4.713
+     - -111.3
      - -120.0
      - -112.4
-     - -128.8
+     - -126.9
      - -125.7
      - -127.3
      - -130.8
-     - -132.1
+     - -132.0
    * - ss_1v62_m20, low (even)
      - 3.385
-     - -110.7
-     - -121.8
-     - -111.3
-     - -132.4
+     - -110.8
+     - -121.9
+     - -111.5
+     - -132.0
      - -129.2
      - -133.1
-     - -126.0
-     - -130.5
-   * - ss_1v62_m20, middle (expansion)
-     - 3.900
-     - -109.3
-     - -117.9
-     - -110.5
-     - -131.8
      - -126.2
+     - -131.0
+   * - ss_1v62_m20, middle (expansion)
+     - 3.899
+     - -109.0
+     - -117.6
+     - -110.2
+     - -130.8
+     - -126.0
      - -130.1
-     - -120.5
-     - -129.8
+     - -120.2
+     - -129.7
    * - ss_1v62_m20, high (odd)
-     - 4.548
-     - -112.0
-     - -120.0
-     - -113.4
-     - -130.1
+     - 4.546
+     - -111.9
+     - -119.8
+     - -113.2
+     - -128.8
      - -126.3
      - -128.1
      - -126.6
-     - -131.2
+     - -131.5
    * - ff_1v98_85, low (even)
      - 3.632
-     - -110.7
-     - -122.4
-     - -111.2
-     - -131.2
-     - -127.7
+     - -110.8
+     - -122.5
+     - -111.4
+     - -130.4
+     - -127.8
      - -130.8
-     - -130.7
-     - -134.4
+     - -130.8
+     - -134.7
    * - ff_1v98_85, middle (expansion)
-     - 4.200
+     - 4.201
      - -109.7
-     - -119.4
+     - -119.5
      - -110.4
-     - -129.3
+     - -128.0
      - -125.6
      - -128.1
      - -130.8
-     - -132.1
+     - -132.0
    * - ff_1v98_85, high (odd)
-     - 4.898
-     - -109.2
-     - -118.4
-     - -110.1
-     - -127.8
+     - 4.897
+     - -109.3
+     - -118.5
+     - -110.2
+     - -125.9
      - -124.4
-     - -126.3
-     - -131.4
-     - -130.4
+     - -126.4
+     - -131.5
+     - -130.3
 
 The pairs' white noise near the carrier sets the total at every band centre, 6.6 to 11.4 dB above the tank's share. The convergence of the estimate against the injected charge, the pushes and the time step is recorded in ``doc/phase_noise.rst``.
 
@@ -469,7 +469,7 @@ The FSM measures the middle band at code 8, then the neighbour band on the targe
 Model
 -----
 
-``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the ones that the model bench wrote at each corner, which ``make model-params`` copies from the last signoff run. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after enable, and the model applies it whenever a band is selected with EN high, so also after a change of band and after the no-pair state. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
+``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the parameters that the model bench fitted at each corner in the CI run named above, and each file's header names that run. ``make model-params`` copies them from the last signoff run, and its FROM variable names that run in the headers. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after enable, and the model applies it whenever a band is selected with EN high, so also after a change of band and after the no-pair state. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
 
 Layout
 ------

@@ -60,7 +60,7 @@ Every device inside the macro is counted once, in the group of the instance that
 Results
 -------
 
-The noise bench in the clean-clone CI run of commit 6220b70 named in the README (extracted core, schematic blocks around it; its tt shares equal those of the base run of ``make noise-convergence`` below, and its tt sensitivities agree with that run's within 0.05%), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
+The noise bench in the clean-clone CI run of commit a35aaa1 named in the README (extracted core, schematic blocks around it), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
 
 .. list-table::
    :header-rows: 1
@@ -78,122 +78,122 @@ The noise bench in the clean-clone CI run of commit 6220b70 named in the README 
      - buffer
      - total
    * - tt, even
-     - 3.5005
-     - 2.235
-     - -123.49
-     - -112.10
-     - -111.74
-     - -131.46
-     - -129.14
-     - -132.01
-     - -129.95
-     - -134.18
-     - -111.59
+     - 3.5007
+     - 2.237
+     - -123.61
+     - -112.25
+     - -111.88
+     - -130.87
+     - -129.20
+     - -132.02
+     - -130.07
+     - -134.89
+     - -111.72
    * - tt, expansion
-     - 4.0419
-     - 1.873
-     - -120.88
-     - -112.39
-     - -111.66
-     - -130.36
-     - -127.04
-     - -129.14
-     - -130.10
-     - -133.52
-     - -111.54
+     - 4.0417
+     - 1.875
+     - -120.93
+     - -112.49
+     - -111.74
+     - -129.12
+     - -127.07
+     - -129.16
+     - -130.15
+     - -133.67
+     - -111.61
    * - tt, odd
-     - 4.7140
+     - 4.7130
      - 1.705
-     - -119.96
-     - -112.41
-     - -111.56
-     - -128.80
-     - -125.68
-     - -127.28
-     - -130.78
-     - -132.05
-     - -111.37
+     - -119.98
+     - -112.44
+     - -111.58
+     - -126.94
+     - -125.71
+     - -127.29
+     - -130.81
+     - -131.96
+     - -111.35
    * - ss_1v62_m20, even
      - 3.3850
-     - 2.283
-     - -121.79
-     - -111.31
-     - -110.69
-     - -132.41
-     - -129.18
+     - 2.285
+     - -121.90
+     - -111.49
+     - -110.86
+     - -131.97
+     - -129.25
      - -133.09
-     - -126.04
-     - -130.46
-     - -110.67
+     - -126.15
+     - -131.01
+     - -110.84
    * - ss_1v62_m20, expansion
-     - 3.9002
-     - 1.888
-     - -117.91
-     - -110.49
-     - -109.21
-     - -131.80
-     - -126.21
+     - 3.8994
+     - 1.889
+     - -117.56
+     - -110.21
+     - -108.90
+     - -130.79
+     - -126.00
      - -130.08
-     - -120.53
-     - -129.76
-     - -109.26
+     - -120.18
+     - -129.72
+     - -108.97
    * - ss_1v62_m20, odd
-     - 4.5476
-     - 1.703
-     - -119.96
-     - -113.36
-     - -112.01
-     - -130.12
-     - -126.34
-     - -128.07
-     - -126.63
-     - -131.24
-     - -112.05
+     - 4.5462
+     - 1.701
+     - -119.82
+     - -113.22
+     - -111.88
+     - -128.80
+     - -126.29
+     - -128.06
+     - -126.60
+     - -131.50
+     - -111.90
    * - ff_1v98_85, even
-     - 3.6320
-     - 2.058
-     - -122.37
-     - -111.25
-     - -111.15
-     - -131.17
-     - -127.71
+     - 3.6325
+     - 2.059
+     - -122.47
+     - -111.36
+     - -111.26
+     - -130.42
+     - -127.76
      - -130.80
-     - -130.69
-     - -134.41
-     - -110.73
+     - -130.79
+     - -134.71
+     - -110.84
    * - ff_1v98_85, expansion
-     - 4.2005
-     - 1.719
-     - -119.44
-     - -110.40
-     - -110.09
-     - -129.29
-     - -125.62
-     - -128.08
-     - -130.82
-     - -132.07
-     - -109.67
-   * - ff_1v98_85, odd
-     - 4.8976
-     - 1.558
-     - -118.44
+     - 4.2008
+     - 1.721
+     - -119.46
+     - -110.44
      - -110.11
-     - -109.72
-     - -127.75
-     - -124.38
-     - -126.35
-     - -131.42
-     - -130.43
-     - -109.25
+     - -127.95
+     - -125.63
+     - -128.09
+     - -130.82
+     - -131.98
+     - -109.68
+   * - ff_1v98_85, odd
+     - 4.8972
+     - 1.561
+     - -118.50
+     - -110.19
+     - -109.79
+     - -125.88
+     - -124.44
+     - -126.39
+     - -131.48
+     - -130.29
+     - -109.30
 
-pn_worst is -111.37 at tt, -109.26 at ss_1v62_m20 and -109.25 dBc/Hz at ff_1v98_85, against the stretch row's -108 and the limit of -102. The pairs set it: their white noise near the carrier lies 6.6 to 11.4 dB above the tank's share at every band centre. At tt their offset part, the noise of their bias network and their flicker through the pushing by a current into the tank, is -117.5, -121.9 and -124.9 dBc/Hz (even, expansion, odd), 4.4 to 13.1 dB below their white part at the operating point (computed with the bench's own procedures from the tt run of the CI run, from its pushing at M and the core's densities at the offset). A version with the pairs' bias resistances halved did not lower the estimate (``doc/design_failures.rst``). The conduction weight of the pair devices is 0.80 to 0.88 at tt, 0.71 to 0.79 at ss_1v62_m20 and 0.91 to 0.97 at ff_1v98_85, where the swing is smallest against the pairs' overdrive; it lowers the core's share by 0.1 to 1.4 dB. Every other device keeps its operating-point density, so those shares are upper estimates.
+pn_worst is -111.35 at tt, -108.97 at ss_1v62_m20 and -109.30 dBc/Hz at ff_1v98_85, against the stretch row's -108 and the limit of -102. The pairs set it: their white noise near the carrier lies 6.6 to 11.4 dB above the tank's share at every band centre. At tt their offset part, the noise of their bias network and their flicker through the pushing by a current into the tank, is -117.5, -121.9 and -124.9 dBc/Hz (even, expansion, odd), 4.4 to 13.1 dB below their white part at the operating point (computed with the bench's own procedures from the tt run of the CI run of 6220b70, from its pushing at M and the core's densities at the offset, and not computed again for the run above). A version with the pairs' bias resistances halved did not lower the estimate (``doc/design_failures.rst``). The conduction weight of the pair devices is 0.80 to 0.88 at tt, 0.71 to 0.79 at ss_1v62_m20 and 0.91 to 0.97 at ff_1v98_85, where the swing is smallest against the pairs' overdrive; it lowers the core's share by 0.1 to 1.3 dB. Every other device keeps its operating-point density, so those shares are upper estimates.
 
-The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 8.0 to 13.9 dB below the tank's, under the 10 dB aimed at in every band centre at tt and ff_1v98_85. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of the attempt's run only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on an intermediate commit of this change, not kept in the history, with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.2 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.3 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on the same intermediate commit with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
+The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 7.0 to 13.2 dB below the tank's, under the 10 dB aimed at in seven of the nine band centres (all but even and expansion mode at ss_1v62_m20). In the CI run of 6220b70, before the tail was gated by the pair enables and the buffer's reference gate was coupled to M, it lay 8.0 to 13.9 dB below the tank's, and at tt it has risen by 0.6 to 1.9 dB since. The six devices of the enable gate give 0.08 to 0.11% of the tail's noise power at M near twice the carrier in the run above, and the cause of the rest of the rise was not studied. The three attempts below were made while the circuit of 6220b70 was designed. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of the attempt's run only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on an intermediate commit of this change, not kept in the history, with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.5 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.4 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on the same intermediate commit with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
 
 Convergence
 -----------
 
-``make noise-convergence`` runs the noise bench at tt five times: the base run (2 fC, 200 uA at M, 4 uA a varactor gate, 1 uA a switch or buffer gate, 2 ps maximum step, 4 ns windows at M), ``half`` and ``double`` (``--at scale=0.5`` and ``2``, which scale the injected charge and every push together), ``step`` (``--at max_step=1p``) and ``long_m`` (``--at m_window=40n``, eight injections at M 40 ns apart). It compares every sensitivity and share of each mode with the base run against 10% and 0.5 dB, and the mean ISF at M over the 40 ns windows with the pushing at M against 2 dB, then runs the drift check of the next section. The record below is from its run on a clean clone of commit 6220b70 (extracted core, schematic blocks), which ran the five noise runs and then the drift check, and ended with "every figure within its bound" and exit status 0.
+``make noise-convergence`` runs the noise bench at tt five times: the base run (2 fC, 200 uA at M, 4 uA a varactor gate, 1 uA a switch or buffer gate, 2 ps maximum step, 4 ns windows at M), ``half`` and ``double`` (``--at scale=0.5`` and ``2``, which scale the injected charge and every push together), ``step`` (``--at max_step=1p``) and ``long_m`` (``--at m_window=40n``, eight injections at M 40 ns apart). It compares every sensitivity and share of each mode with the base run against 10% and 0.5 dB, and the mean ISF at M over the 40 ns windows with the pushing at M against 2 dB, then runs the drift check of the next section. The record below is from its run on a clean clone of commit 6220b70 (extracted core, schematic blocks), which ran the five noise runs and then the drift check, and ended with "every figure within its bound" and exit status 0. It was not run again after the tail was gated by the pair enables and the buffer's reference gate was coupled to M.
 
 .. list-table::
    :header-rows: 1
