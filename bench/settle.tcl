@@ -14,7 +14,6 @@ namespace eval settle {
         490e-9 exp     even 570e-9
         730e-9 no_pair exp  810e-9
     }
-    variable enableTime 10e-9
 }
 
 # Settling time of every event on OUTP - OUTN, as a list of {name seconds}
@@ -39,8 +38,8 @@ proc settle::times {waves} {
 
 # Tail gate 50 ns after enable, against its operating point, over 1 ns
 proc settle::gate_error {waves gateSettled} {
-    variable enableTime
-    set start [expr {$enableTime + 49.5e-9}]
+    variable events
+    set start [expr {[lindex $events 0] + 49.5e-9}]
     set gateEarly [measure::mean [dict get $waves time] [dict get $waves tail_gate] $start [expr {$start + 1e-9}]]
     return [expr {abs($gateEarly - $gateSettled)}]
 }
