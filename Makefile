@@ -1,12 +1,12 @@
 # Lowtrio build
 
-CELLS := negm_pair mode_switch cap_bank varactor tail_mirror buffer_dummy \
+CELLS := negm_pair mode_switch cap_bank varactor tail_mirror enable_driver buffer_dummy \
          cml_buffer cml_div2 cml_to_cmos tspc_div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem
 CONFIG := signoff/lowtrio.toml
 
-.PHONY: all netlists core layout plot main test crossings mismatch model-params pushing datasheet noise-convergence clean
+.PHONY: all netlists core layout plot main test crossings searches mismatch model-params pushing datasheet noise-convergence clean
 
 all: netlists layout main
 
@@ -94,6 +94,29 @@ mismatch: netlists layout
 	echo "mismatch: finished in $$seconds s, exit $$status"; \
 	grep "^bands \|^row " build/mismatch/bands.log; \
 	exit $$status
+
+# Mode searches on transistors and on the model at the slow and fast corners, outside CI
+# Both corners run at once, each with its three targets in parallel.
+SEARCHES_CONFIG := searches/lowtrio_searches.toml
+SEARCHES_CORNERS := ss_1v62_m20 ff_1v98_85
+
+searches: netlists layout
+	@mkdir -p build/searches; pids=""; \
+	for corner in $(SEARCHES_CORNERS); do \
+	    echo "searches: $$corner started"; \
+	    signoff sim $(SEARCHES_CONFIG) search --corner $$corner --samples 0 \
+	        --out build/searches/$$corner > build/searches/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for corner in $(SEARCHES_CORNERS); do \
+	    echo "searches: $$corner"; \
+	    grep -h "chose" build/searches/$$corner/spec/search/$$corner/command.log; \
+	    grep "^row " build/searches/$$corner.log; \
+	done; \
+	echo "searches: logs in build/searches, exit $$failed"; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -4,8 +4,10 @@ Lowtrio model fit, one mode at the fit and check codes and tune levels
 .include fixture.spice
 
 * Schedule
-* Code 0 is held at mid supply until t_start, well after the varactor bias
-* has stopped drifting from start-up, and is read there. Slots s1 to s8 then
+* EN rises first and the mode lines at t_mode, as the calibration FSM leaves
+* its reset state, so the start-up time is read from the pair enable. Code 0
+* is held at mid supply until t_start, well after the varactor bias has
+* stopped drifting from start-up, and is read there. Slots s1 to s8 then
 * take codes 1, 2, 4 and 8 for the fit and 3, 6, 11 and 15 for the check,
 * each settling for t_code_settle before its read. Slot s9 steps 15 to 0 and
 * holds for t_hold, which gives the code settling time. The tune pass reads
@@ -13,7 +15,8 @@ Lowtrio model fit, one mode at the fit and check codes and tune levels
 * and code 0 at mid + 0.3 V. Every edge lies 10 ps off the 25 ps grid of the
 * fixture's noise samples. t_code_settle is 12 ns, because the 15 to 0 step,
 * the slowest, takes 10.2 ns to settle to 0.1% at ss_1v62_m20.
-.param t_start = 80.01n
+.param t_mode = 20.01n
+.param t_start = 100.01n
 .param t_code_settle = 12n
 .param t_read = 2n
 .param t_hold = 30n
@@ -55,15 +58,15 @@ vpresc presc_drive 0 0
 rpresc presc_drive presc_en 200
 
 * Mode lines
-vouter outer_drive 0 {vdd * (mode != 1)}
+vouter outer_drive 0 pwl(0 0 {t_mode} 0 {t_mode + edge} {vdd * (mode != 1)})
 router outer_drive en_outer 200
-vinner inner_drive 0 {vdd * (mode == 1)}
+vinner inner_drive 0 pwl(0 0 {t_mode} 0 {t_mode + edge} {vdd * (mode == 1)})
 rinner inner_drive en_inner 200
-veven even_drive 0 {vdd * (mode == 0)}
+veven even_drive 0 pwl(0 0 {t_mode} 0 {t_mode + edge} {vdd * (mode == 0)})
 reven even_drive sw_even 200
-vexp exp_drive 0 {vdd * (mode == 1)}
+vexp exp_drive 0 pwl(0 0 {t_mode} 0 {t_mode + edge} {vdd * (mode == 1)})
 rexp exp_drive sw_exp 200
-vodd odd_drive 0 {vdd * (mode == 2)}
+vodd odd_drive 0 pwl(0 0 {t_mode} 0 {t_mode + edge} {vdd * (mode == 2)})
 rodd odd_drive sw_odd 200
 
 * Code lines, slots s1 to s9 as 1 2 4 8 3 6 11 15 0, then 5 from tune_a to tune_c

@@ -13,7 +13,8 @@ namespace eval model {
 
     # Deck timing in seconds, as bench/model.spice sets it
     variable timing {
-        t_start 80.01e-9
+        t_mode 20.01e-9
+        t_start 100.01e-9
         t_code_settle 12e-9
         t_read 2e-9
         t_hold 30e-9
@@ -22,7 +23,7 @@ namespace eval model {
 
     # Largest time step of the fit runs, and the window that the half-step runs read
     variable maxStep 2.5e-12
-    variable biasWindow {50.01e-9 52.01e-9}
+    variable biasWindow {70.01e-9 72.01e-9}
     variable guard 0.05e-9
 
     # Calibration targets, GHz
@@ -123,8 +124,8 @@ proc model::measure_mode {path timing} {
     }
     dict set result common [expr {$total / [llength $commons]}]
 
-    # Time the start-up from the enable edge and the code 15 to 0 step
-    dict set result start [measure::settle_time $times $values 1e-9 [dict get $timing t_start]]
+    # Time the start-up from the mode lines and the code 15 to 0 step
+    dict set result start [measure::settle_time $times $values [dict get $timing t_mode] [dict get $timing t_start]]
     lassign [model::step_segment $timing] event stop
     if {[catch {codes::settle $times $values $event $stop} settle]} {
         error "$path, code 15 to 0: $settle"

@@ -12,13 +12,14 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         exit 1
     }
 }
-foreach path {rtl/cal_fsm.sv rtl/edge_counter.sv spice/lowtrio.spice bench/fixture.spice bench/search.spice bench/search/cal_fsm_probe.sv} {
+foreach path {rtl/cal_fsm.sv rtl/edge_counter.sv spice/lowtrio.spice bench/fixture.spice bench/search.spice
+              bench/search/cal_fsm_probe.sv model/lowtrio_model.sv bench/search/model_search_tb.sv} {
     if {![file readable [file join $root $path]]} {
         puts stderr "search: $path is missing; run from the project root"
         exit 1
     }
 }
-foreach tool {iverilog ngspice} {
+foreach tool {iverilog vvp ngspice} {
     if {[auto_execok $tool] eq ""} {
         puts stderr "search: $tool is not installed"
         exit 1
@@ -28,6 +29,12 @@ set work [file normalize $env(SIGNOFF_DIR)]
 set vdd $env(SIGNOFF_VDD)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     puts stderr "search: SIGNOFF_VDD '$vdd' is not a supply voltage"
+    exit 1
+}
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+set paramsDir [file join $root model params $corner]
+if {$corner eq "" || ![file readable [file join $paramsDir lowtrio_params.svh]]} {
+    puts stderr "search: model/params holds no model parameters for corner '$corner'"
     exit 1
 }
 
@@ -105,6 +112,7 @@ foreach {name ghz mode} $targets {
     if {[dict get $outcome analysis_s] ne ""} {
         puts "${name}_analysis_s = [dict get $outcome analysis_s]"
     }
+    dict set transistorModes $name $chosen
     if {$chosen != $mode} {
         incr wrong
     }
@@ -114,3 +122,35 @@ if {$broken > 0} {
     exit 1
 }
 puts "wrong_modes = $wrong"
+
+# Run the same searches on the model with this corner's committed parameters
+set modelImage [file join $work model_search_tb.vvp]
+puts "search: compiling the model search with the parameters in model/params/$corner"
+if {[catch {exec iverilog -g2012 -s model_search_tb -I $paramsDir \
+                 -Pmodel_search_tb.SETTLE_CYCLES=$settleCycles \
+                 -Pmodel_search_tb.DRAIN_CYCLES=$drainCycles \
+                 -o $modelImage [file join $root rtl cal_fsm.sv] [file join $root rtl edge_counter.sv] \
+                 [file join $root model lowtrio_model.sv] [file join $here model_search_tb.sv] 2>@1} message]} {
+    puts stderr "search: iverilog failed on the model search\n$message"
+    exit 1
+}
+foreach {name ghz mode} $targets {
+    if {[catch {exec vvp -n $modelImage +vdd=$vdd +target=$goals($name) +window=$window \
+                     +release_ns=[expr {$resetRelease * 1e9}] +clock_ns=[expr {$clockStart * 1e9}] \
+                     +period_ns=[expr {$refPeriod * 1e9}] 2>@1} output]} {
+        puts stderr "search: the model search of the $name band target failed\n$output"
+        exit 1
+    }
+    if {[catch {search::read_model_log $output} outcome]} {
+        puts stderr "search: model search of the $name band target: $outcome"
+        exit 1
+    }
+    set chosen [dict get $outcome chosen]
+    lassign [dict get $outcome counts] firstMode firstCount secondMode secondCount
+    puts [format "search: model at %s, %s band target chose the %s band, counts %d (%s band) and %d (%s band)" \
+              $corner $name [dict get $bands $chosen] $firstCount [dict get $bands $firstMode] \
+              $secondCount [dict get $bands $secondMode]]
+    puts "${name}_model_mode = $chosen"
+    dict set modelModes $name $chosen
+}
+puts "model_disagreements = [search::disagreements $transistorModes $modelModes]"

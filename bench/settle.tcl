@@ -14,6 +14,11 @@ namespace eval settle {
         490e-9 exp     even 570e-9
         730e-9 no_pair exp  810e-9
     }
+
+    # Least swing over the last 2 ns of a segment, half the swing row's limit.
+    # A segment that ends below it has not started, and its swing never
+    # falls below 90% of its own final value, so it would read as settled.
+    variable floor 0.3
 }
 
 # Settling time of every event on OUTP - OUTN, as a list of {name seconds}
@@ -30,6 +35,11 @@ proc settle::times {waves} {
     foreach {event before after stop} $events {
         if {[lindex $times end] < $stop} {
             error "settle run ends at [lindex $times end] s, before the segment end at $stop s"
+        }
+        set final [measure::swing $times $out [expr {$stop - 2e-9}] $stop]
+        if {$final < $settle::floor} {
+            error [format "t90_%s_to_%s: the swing is %.3f V at the segment end, below %.2f V, so the oscillator has not started" \
+                       $before $after $final $settle::floor]
         }
         lappend result [list t90_${before}_to_${after} [measure::settle_time $times $out $event $stop]]
     }

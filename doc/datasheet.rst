@@ -43,7 +43,7 @@ Pins
      - in
      - digital
      - CMOS
-     - pair enables
+     - pair enables, buffered inside the macro
    * - SW_EVEN, SW_EXP, SW_ODD
      - in
      - digital
@@ -98,7 +98,7 @@ The tail runs only while EN and EN_OUTER or EN_INNER are high. With EN high and 
 Operating conditions
 --------------------
 
-Every figure holds from 1.62 to 1.98 V and from -20 to 85 C. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). The output drives the input of one cml_div2, the radio's divider, and the control lines are driven through sky130_fd_sc_hd buffers. With a sky130_fd_sc_hd__buf_2 on each code line, settling exceeds 15 ns at ss_1v62_m20. The calibration runs on a 32 MHz reference.
+Every figure holds from 1.62 to 1.98 V and from -20 to 85 C. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). The output drives the input of one cml_div2, the radio's divider. Drive each control line from a sky130_fd_sc_hd buffer of drive strength 1 or more. Every control input is a CMOS gate, and the pair enables are buffered inside the macro, so the bias current of the pairs comes from VDD and not from the pins. The settling figures were read with sky130_fd_sc_hd__buf_1, the weakest of these, on every line. The code settling figure holds with each code line driven through 200 ohm with 50 ps edges, and with a sky130_fd_sc_hd__buf_2 on each code line it exceeds 15 ns at ss_1v62_m20. The calibration runs on a 32 MHz reference.
 
 Hold EN low while VDD ramps, and raise it only after VDD has settled. If EN and a pair enable are high during a fast supply ramp, the oscillator does not start until the tail's gate filter has discharged through its resistor, which takes far longer than the settling time.
 
@@ -469,7 +469,7 @@ The FSM measures the middle band at code 8, then the neighbour band on the targe
 Model
 -----
 
-``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the parameters that the model bench fitted at each corner in the CI run named above, and each file's header names that run. ``make model-params`` copies them from the last signoff run, and its FROM variable names that run in the headers. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after enable, and the model applies it whenever a band is selected with EN high, so also after a change of band and after the no-pair state. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
+``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the parameters that the model bench fitted at each corner in the CI run named above, and each file's header names that run. ``make model-params`` copies them from the last signoff run, and its FROM variable names that run in the headers. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after the mode lines select the band with EN already high, as the FSM does when it leaves reset, and the model applies it whenever a band is selected with EN high, so also after a change of band and after enable. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
 
 Layout
 ------

@@ -9,9 +9,12 @@
 
 * Tank
 xcoil a1 a2 b1 b2 m coil
-xcore a1 a2 b1 b2 m EN_OUTER EN_INNER SW_EVEN SW_EXP SW_ODD
+xcore a1 a2 b1 b2 m outer inner SW_EVEN SW_EXP SW_ODD
 + CODE0 CODE1 CODE2 CODE3 VTUNE VDD VSS lowtrio_core
-xtail IREF EN EN_OUTER EN_INNER m nbias VDD VSS tail_mirror
+xtail IREF EN outer inner m nbias VDD VSS tail_mirror
+
+* Pair enables, so that the pins carry no bias current
+xenable EN_OUTER EN_INNER outer inner VDD VSS enable_driver
 
 * Output buffer and its matched dummies
 xbuffer a1 m OUTP OUTN nbias VDD VSS cml_buffer

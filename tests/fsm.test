@@ -165,4 +165,45 @@ test search-1.10 {thresholds follow the supply} -body {
     search::read_log $fsm::log 2.1
 } -returnCodes error -result {en_outer is at 1.617 V after mode_done, neither high nor low}
 
+set fsm::modelLog {cal_fsm: mode 2 count 30 target 28 at 270.050 ns
+cal_fsm: mode 1 count 26 target 28 at 520.050 ns
+model_search: mode 2 at 535.675 ns
+bench/search/model_search_tb.sv:98: $finish called at 535675000 (1fs)
+}
+
+test search-2.1 {model log of a tie kept in the middle band} -body {
+    set outcome [search::read_model_log $fsm::modelLog]
+    list [dict get $outcome chosen] [dict get $outcome counts]
+} -result {2 {2 30 1 26}}
+
+test search-2.2 {unfinished model search fails} -body {
+    search::read_model_log [string map {"model_search: mode 2 at 535.675 ns" "model_search: unfinished"} $fsm::modelLog]
+} -returnCodes error -result {the model search ended without mode_done}
+
+test search-2.3 {model log without an outcome fails} -body {
+    search::read_model_log [string map {"model_search: mode 2 at 535.675 ns\n" ""} $fsm::modelLog]
+} -returnCodes error -result {the model testbench printed no outcome}
+
+test search-2.4 {garbled model mode fails} -body {
+    search::read_model_log [string map {"model_search: mode 2" "model_search: mode x"} $fsm::modelLog]
+} -returnCodes error -result {the model search chose mode 'x'}
+
+test search-2.5 {missing model count fails} -body {
+    search::read_model_log [string map {"cal_fsm: mode 1 count 26 target 28 at 520.050 ns\n" ""} $fsm::modelLog]
+} -returnCodes error -result {the model search reported 1 counts, not 2}
+
+test search-2.6 {one disagreement counted in either order} -body {
+    set transistor {low 1 middle 2 high 3}
+    set model {low 2 middle 2 high 3}
+    list [search::disagreements $transistor $model] [search::disagreements $model $transistor]
+} -result {1 1}
+
+test search-2.7 {agreement counts zero} -body {
+    search::disagreements {low 1 middle 2 high 3} {high 3 low 1 middle 2}
+} -result 0
+
+test search-2.8 {a target missing from the model fails} -body {
+    search::disagreements {low 1 middle 2 high 3} {low 1 middle 2}
+} -returnCodes error -result {the transistor targets high low middle and the model targets low middle differ}
+
 cleanupTests

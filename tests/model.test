@@ -152,8 +152,8 @@ test model-3.3 {schedule reads code 0 before its first change and code 15 before
     set first [lindex $reads 0]
     set fifteen [lsearch -index 0 -inline $reads code15_mid]
     lassign [model::step_segment $model::timing] step
-    list [lindex $first 0] [expr {[lindex $first 4] < 82.01e-9}] [expr {[lindex $fifteen 4] < $step}] \
+    list [lindex $first 0] [expr {[lindex $first 4] < 102.01e-9}] [expr {[lindex $fifteen 4] < $step}] \
         [llength $reads] [format %.2f [expr {[model::stop_time $model::timing] * 1e9}]]
-} -result {code0_mid 1 1 14 377.96}
+} -result {code0_mid 1 1 14 397.96}
 
 cleanupTests

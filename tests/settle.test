@@ -82,6 +82,11 @@ test settle-gate-error "the tail gate error is read 50 ns after enable, in volts
         [format %.4f [settle::gate_error [measure::read_waves $kicked] 0.9]]
 } -result {0.0020 0.0020 0.0000}
 
+test settle-not-started "a segment that ends before the oscillator has grown fails" -body {
+    set path [ramping_waves [file join [temporaryDirectory] dead.txt] {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9 4e-9 1e-6}]
+    settle::times [measure::read_waves $path]
+} -returnCodes error -result "t90_no_pair_to_exp: the swing is 0.112 V at the segment end, below 0.30 V, so the oscillator has not started"
+
 test settle-short-run "a run that stops before the last segment ends fails" -body {
     set path [ramping_waves [file join [temporaryDirectory] short.txt] {4e-9 4e-9 4e-9 4e-9 4e-9 4e-9 4e-9 4e-9} 780e-9]
     settle::times [measure::read_waves $path]

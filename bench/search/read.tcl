@@ -73,3 +73,41 @@ proc search::read_log {text vdd} {
     regexp -line {Total analysis time \(seconds\)\s*=\s*(\S+)} $text -> analysis
     return [dict create chosen $chosen counts $counts done_at $doneAt analysis_s $analysis]
 }
+
+# Read the outcome of one model search from what its testbench printed
+#
+# Returns a dict with the chosen mode and the two counts as {mode count mode count}.
+proc search::read_model_log {text} {
+    if {[regexp -line {^model_search: unfinished} $text]} {
+        error "the model search ended without mode_done"
+    }
+    if {![regexp -line {^model_search: mode (\S+) at} $text -> chosen]} {
+        error "the model testbench printed no outcome"
+    }
+    if {$chosen ni {1 2 3}} {
+        error "the model search chose mode '$chosen'"
+    }
+    set counts {}
+    foreach {all mode count} [regexp -all -inline -line \
+                                  {^cal_fsm: mode ([123]) count (\d+) target \d+ at} $text] {
+        lappend counts $mode $count
+    }
+    if {[llength $counts] != 4} {
+        error "the model search reported [expr {[llength $counts] / 2}] counts, not 2"
+    }
+    return [dict create chosen $chosen counts $counts]
+}
+
+# Count the targets whose model mode differs from the transistor mode
+proc search::disagreements {transistor model} {
+    if {[lsort [dict keys $transistor]] ne [lsort [dict keys $model]]} {
+        error "the transistor targets [lsort [dict keys $transistor]] and the model targets [lsort [dict keys $model]] differ"
+    }
+    set count 0
+    dict for {name mode} $transistor {
+        if {$mode != [dict get $model $name]} {
+            incr count
+        }
+    }
+    return $count
+}

@@ -6,7 +6,7 @@ Lowtrio is a tri-band LC VCO hard macro for SKY130 (sky130A, 1.62 to 1.98 V, -20
  IREF ─► tail_mirror ─(4.6 mA)─► M ── coil ── A1 A2 B1 B2
             ▲ EN and (EN_OUTER or EN_INNER)   │  │  │  │
  lowtrio_core:  negm_pair x4   mode_switch x6   cap_bank x4   varactor x4
- EN_OUTER, EN_INNER ─► pair bias   SW_EVEN/EXP/ODD   CODE[3:0]   VTUNE
+ EN_OUTER, EN_INNER ─► enable_driver ─► pair bias   SW_EVEN/EXP/ODD   CODE[3:0]   VTUNE
                                               │
  A1, M ─(AC)─► cml_buffer ──► OUTP/OUTN ──► radio divider
                                └──► prescaler: cml_div2 ► cml_to_cmos ► tspc_div2 x4 ──► PRESC (f/32)
@@ -38,7 +38,7 @@ The picture is drawn by `make plot` (`layout/plot.tcl`, which needs ImageMagick)
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | in | 100 uA reference, drawn out of the pin |
 | EN | in | tail and bias enable. Hold EN low while VDD ramps, and raise it only after VDD has settled. If EN and a pair enable are high during a fast supply ramp, the oscillator does not start until the tail's gate filter has discharged through its resistor, which takes far longer than the settling time. |
-| EN_OUTER, EN_INNER | in | pair enables |
+| EN_OUTER, EN_INNER | in | pair enables, buffered inside the macro, so the pins carry no bias current |
 | SW_EVEN, SW_EXP, SW_ODD | in | mode switches |
 | CODE3..CODE0 | in | capacitor bank code |
 | VTUNE | in | fine tuning, 0.2 V to VDD - 0.2 V, calibrated at VDD/2 |
@@ -46,7 +46,7 @@ The picture is drawn by `make plot` (`layout/plot.tcl`, which needs ImageMagick)
 | OUTP, OUTN | out | CML output to the radio's divider |
 | PRESC | out | f/32, CMOS level |
 
-Control inputs are CMOS levels from the calibration logic.
+Control inputs are CMOS levels from the calibration logic. Drive each of them from a sky130_fd_sc_hd buffer of drive strength 1 or more. The settle bench drives every line through sky130_fd_sc_hd__buf_1.
 
 ## Repository
 
@@ -61,6 +61,7 @@ Control inputs are CMOS levels from the calibration logic.
 | `bench/` | ngspice benches and their Tcl measurements |
 | `signoff/` | sign-off configurations (`lowtrio.toml` for the whole circuit, `lowtrio_core.toml` for the drawn core), the locked limits and the open items in `signoff/pending` |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
+| `searches/` | the configuration of the transistor mode searches at ss_1v62_m20 and ff_1v98_85, run outside CI |
 | `tests/` | tests of the measurements and the Icarus test of the mode search |
 | `doc/` | design review, design failures, crossing and mismatch records, layout picture |
 
@@ -74,6 +75,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and it
     signoff run signoff/lowtrio.toml        # the whole circuit on the extracted core
     make crossings  # the shortest benches at the crossing corners, outside CI
     make mismatch   # bands over eight fixed-seed mismatch samples at tt, outside CI
+    make searches   # the mode search on transistors and on the model at ss_1v62_m20 and ff_1v98_85, outside CI
     make pushing    # the supply bench at 1.62, 1.8 and 1.98 V, for the datasheet
     make noise-convergence  # the phase-noise estimate's convergence and drift record at tt, outside CI
     make model-params  # copy each corner's fitted model parameters from the last signoff run
