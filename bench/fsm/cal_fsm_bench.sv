@@ -21,6 +21,8 @@ module cal_fsm_bench;
     localparam int OVERLAP_TARGETS = 5;
     localparam int SWEEP_PHASES = 16;
     localparam int SEEK_PHASES = 8;
+    localparam int SEEK_TUNES = 4;
+    localparam real SEEK_TUNE_STEP_V = 0.002;
     localparam int MAX_COUNTS = 8;
     localparam int HOLD_CYCLES = 4;
     localparam int REPORT_LIMIT = 40;
@@ -534,22 +536,32 @@ module cal_fsm_bench;
     endtask
 
     // At each phase, search once at the midpoint, then again at the mean of
-    // the two counts when they sum to an even number, which is a tie
+    // the two counts when they sum to an even number, which is a tie. The
+    // phase moves only the middle band's count, because the neighbour band
+    // starts on a clock edge, so VTUNE is stepped by a few mV, which moves
+    // both counts, until this side meets a tie.
     task automatic seek_ties(logic [1:0] side, int window_log2, int phases);
         real middle_ghz, side_ghz, phase_ns;
-        int middle, neighbour;
-        middle_ghz = band_ghz(MODE_MIDDLE, 4'd8, vtune);
-        side_ghz = band_ghz(side, 4'd8, vtune);
-        for (int phase = 0; phase < phases; phase++) begin
-            phase_ns = 1.0 + phase * 16.0 / middle_ghz / phases;
-            calibrate_goal($sformatf("middle and %s midpoint, phase %.3f ns", band_name(side), phase_ns),
-                           goal_of((middle_ghz + side_ghz) / 2.0, window_log2), window_log2, phase_ns);
-            middle = counted(0);
-            neighbour = counted(1);
-            if ((middle + neighbour) % 2 == 0 && middle != neighbour)
-                calibrate_goal($sformatf("middle and %s tie, phase %.3f ns", band_name(side), phase_ns),
-                               (middle + neighbour) / 2, window_log2, phase_ns);
+        int middle, neighbour, met;
+        met = ties[window_log2];
+        for (int step = 0; step < SEEK_TUNES && ties[window_log2] == met; step++) begin
+            vtune = SUPPLY_V / 2.0 + step * SEEK_TUNE_STEP_V;
+            middle_ghz = band_ghz(MODE_MIDDLE, 4'd8, vtune);
+            side_ghz = band_ghz(side, 4'd8, vtune);
+            for (int phase = 0; phase < phases; phase++) begin
+                phase_ns = 1.0 + phase * 16.0 / middle_ghz / phases;
+                calibrate_goal($sformatf("middle and %s midpoint, VTUNE %.3f V, phase %.3f ns",
+                                         band_name(side), vtune, phase_ns),
+                               goal_of((middle_ghz + side_ghz) / 2.0, window_log2), window_log2, phase_ns);
+                middle = counted(0);
+                neighbour = counted(1);
+                if ((middle + neighbour) % 2 == 0 && middle != neighbour)
+                    calibrate_goal($sformatf("middle and %s tie, VTUNE %.3f V, phase %.3f ns",
+                                             band_name(side), vtune, phase_ns),
+                                   (middle + neighbour) / 2, window_log2, phase_ns);
+            end
         end
+        vtune = SUPPLY_V / 2.0;
     endtask
 
     // Assert reset inside a search and check the outputs while it is held
