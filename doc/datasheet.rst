@@ -107,7 +107,7 @@ The varactor is an nfet_01v8 with its source and drain on VTUNE and its body on 
 Figures
 -------
 
-Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit a35aaa1, which ended with SIGNOFF OPEN on ``signoff/lowtrio.toml``, whose one failed row (search_model at ss_1v62_m20) is listed in ``signoff/pending``, and with SIGNOFF PASS on ``signoff/lowtrio_core.toml``. The benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
+Each figure names its source and the run that made it. "Extracted" means the drawn core from its merged C-only extraction with the schematic netlists of the blocks around it, "schematic" means schematics alone, and "model" means the real-number model with the FSM RTL in Icarus. Every figure in the table below comes from a run of ``.ci/run`` on a clean clone of commit 046b9be, which ended with SIGNOFF PASS on ``signoff/lowtrio.toml`` and on ``signoff/lowtrio_core.toml``. The benches that hold PRESC_EN low simulate the macro top without the idle prescaler stages behind its CML divider (``bench/vco.spice``). The model figures come from the model bench of that run, and the logic figures from its fsm and flow benches. The routed FSM has 997 cells, within its budget of 1,000.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - bands, CI run
    * - Overlap, low and middle
      - 2.80% (ff)
-     - 4.65%
+     - 4.66%
      -
      - at least 2
      - extracted
@@ -148,7 +148,7 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - extracted
      - bands, CI run
    * - Varactor range over the code step
-     - 1.73 (ss)
+     - 1.74 (ss)
      - 1.99
      -
      - at least 1
@@ -156,77 +156,84 @@ Each figure names its source and the run that made it. "Extracted" means the dra
      - bands, CI run
    * - Output swing, worst mode and code
      - 1.110 Vpp (ff)
-     - 1.285 Vpp
+     - 1.284 Vpp
      -
      - at least 0.6
      - extracted
      - bands, CI run
    * - Phase noise at 1 MHz, worst band centre (estimate)
      -
-     - -111.35 dBc/Hz
-     - -108.97 dBc/Hz (ss)
+     - -111.36 dBc/Hz
+     - -108.99 dBc/Hz (ss)
      - at most -102
      - extracted
      - noise, CI run
    * - Supply current, prescaler off, worst mode
      -
-     - 7.61 mA
+     - 7.78 mA
      -
      - at most 8 (tt only)
      - extracted
      - supply, CI run
-   * - OUTP-OUTN swing to 90% after enable or a mode change, also after the no-pair state
+   * - OUTP-OUTN swing to 90% after enable or a mode change, also after the no-pair state, every line through sky130_fd_sc_hd__buf_1
      -
-     - 9.0 ns
-     - 17.0 ns (ss)
+     - 9.5 ns
+     - 15.5 ns (ss)
      - at most 50
      - extracted
      - settle, CI run
    * - Tail gate 50 ns after enable, against its settled value
      -
-     - 0.129 mV
-     - 0.129 mV (tt)
+     - 0.229 mV
+     - 0.830 mV (ss)
      - at most 3 (own row)
      - extracted
      - settle, CI run
    * - Code settling to 0.1%, each code line driven through 200 ohm with 50 ps edges
-     - 4.12 ns (ff)
-     - 5.68 ns
-     - 8.45 ns (ss)
+     - 4.14 ns (ff)
+     - 5.71 ns
+     - 8.42 ns (ss)
      - at most 15
      - extracted
      - codes, CI run
    * - Calibration residual before fine tuning
      -
-     - 0.662%
-     - 0.756% (ff)
+     - 0.681%
+     - 0.738% (ff)
      - at most 1
      - model
      - model, CI run
    * - Model against transistors, worst check point
      -
-     - 0.530%
-     - 0.628% (ff)
+     - 0.539%
+     - 0.636% (ff)
      - at most 1
      - model against extracted
      - model, CI run
    * - Wrong modes of the band-centre searches
      -
      - 0
-     - 1 (ss), open in ``signoff/pending``
+     - 0
      - 0
      - model
      - model, CI run
    * - Wrong modes on transistors
      -
      - 0
-     -
+     - 0 (ss, ff)
      - 0 (tt only)
      - extracted
-     - search, CI run
+     - search, CI run at tt, ``make searches`` on 908bc13 at ss and ff
+   * - Searches in which the model chose another mode than the transistors
+     -
+     - 0
+     - 0 (ss, ff)
+     - 0 (tt only)
+     - model against extracted
+     - search, CI run at tt, ``make searches`` on 908bc13 at ss and ff
    * - FSM testbench failures
      -
-     - 0 of 6,891 checks
+     - 0 of 7,397 checks
      -
      - 0
      - RTL with the model
@@ -272,7 +279,7 @@ Bands
 
 .. image:: bands.png
 
-The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of a35aaa1).
+The plot shows the frequency against CODE at VTUNE = 0.2 V, VDD/2 and VDD - 0.2 V for each mode at the three corners (extracted, drawn by ``doc/plots/bands.tcl`` from the bands logs of the CI run of 046b9be).
 
 Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, bands bench of the CI run):
 
@@ -289,7 +296,7 @@ Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, band
      - 154
    * - ss_1v62_m20
      - 92
-     - 123
+     - 122
      - 149
    * - ff_1v98_85
      - 105
@@ -299,7 +306,7 @@ Tuning gain, read at code 8 from VDD/2 - 0.3 V to VDD/2 + 0.3 V (extracted, band
 Frequency pushing and supply current
 ------------------------------------
 
-At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing`` on a clean clone of commit a35aaa1, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
+At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 V (``make pushing`` on a clean clone of commit 046b9be, extracted). VTUNE follows VDD/2 in these runs, as the calibration leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -309,17 +316,17 @@ At tt, code 8 and VTUNE = VDD/2, the supply bench was run at 1.62, 1.8 and 1.98 
      - Pushing, MHz/V
      - Supply current at 1.8 V, mA
    * - low (even)
-     - 3.5006 / 3.4977 / 3.4947
+     - 3.5006 / 3.4978 / 3.4947
      - -16
-     - 7.61
+     - 7.78
    * - middle (expansion)
-     - 4.0402 / 4.0374 / 4.0342
+     - 4.0403 / 4.0374 / 4.0342
      - -17
-     - 7.58
+     - 7.76
    * - high (odd)
-     - 4.7097 / 4.7067 / 4.7033
+     - 4.7096 / 4.7066 / 4.7033
      - -18
-     - 7.58
+     - 7.75
 
 Phase noise
 -----------
@@ -361,10 +368,10 @@ The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no
      - -133.7
    * - tt, high (odd)
      - 4.713
-     - -111.3
+     - -111.4
      - -120.0
-     - -112.4
-     - -126.9
+     - -112.5
+     - -126.8
      - -125.7
      - -127.3
      - -130.8
@@ -377,7 +384,7 @@ The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no
      - -132.0
      - -129.2
      - -133.1
-     - -126.2
+     - -126.1
      - -131.0
    * - ss_1v62_m20, middle (expansion)
      - 3.899
@@ -388,17 +395,17 @@ The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no
      - -126.0
      - -130.1
      - -120.2
-     - -129.7
+     - -129.8
    * - ss_1v62_m20, high (odd)
      - 4.546
-     - -111.9
-     - -119.8
-     - -113.2
-     - -128.8
-     - -126.3
+     - -112.2
+     - -120.2
+     - -113.5
+     - -128.4
+     - -126.4
      - -128.1
-     - -126.6
-     - -131.5
+     - -126.9
+     - -131.8
    * - ff_1v98_85, low (even)
      - 3.632
      - -110.8
@@ -430,7 +437,7 @@ The phase noise at 1 MHz from the carrier is an estimate, because ngspice has no
      - -131.5
      - -130.3
 
-The pairs' white noise near the carrier sets the total at every band centre, 6.6 to 11.4 dB above the tank's share. The convergence of the estimate against the injected charge, the pushes and the time step is recorded in ``doc/phase_noise.rst``.
+The pairs' white noise near the carrier sets the total at every band centre, 6.6 to 11.3 dB above the tank's share. The convergence of the estimate against the injected charge, the pushes and the time step is recorded in ``doc/phase_noise.rst``.
 
 Calibration
 -----------
@@ -469,7 +476,7 @@ The FSM measures the middle band at code 8, then the neighbour band on the targe
 Model
 -----
 
-``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the parameters that the model bench fitted at each corner in the CI run named above, and each file's header names that run. ``make model-params`` copies them from the last signoff run, and its FROM variable names that run in the headers. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after the mode lines select the band with EN already high, as the FSM does when it leaves reset, and the model applies it whenever a band is selected with EN high, so also after a change of band and after enable. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
+``model/lowtrio_model.sv`` has the ports of ``lowtrio`` with VDD, VSS, IREF and VTUNE as reals. For each band f = 1 / (2 pi sqrt(L (C0 + sum of b_k C_k + Cvar(VTUNE)))), with Cvar a quadratic about VDD/2. It reads its parameters from ``lowtrio_params.svh`` on the include path. ``model/params/CORNER/`` holds the parameters that the model bench fitted at each corner in the clean-clone CI run of 908bc13, which differ from those of the run named above in the seventh significant digit, and each file's header names its run. ``make model-params`` copies them from the last signoff run, and its FROM variable names that run in the headers. After a code or VTUNE change the frequency moves exponentially, with the time constant that settles the code 15 to 0 step in the measured time. Smaller steps therefore settle sooner in the model than on transistors. PRESC toggles every 16 carrier periods once the start-up time has passed. The start-up time of each band is fitted from OUTP-OUTN after the mode lines select the band with EN already high, as the FSM does when it leaves reset, and the model applies it whenever a band is selected with EN high, so also after a change of band and after enable. The CARRIER parameter draws OUTP and OUTN as a square wave of the fitted swing, and can be cleared to speed up long calibration runs. The model does not model pushing or phase noise.
 
 Layout
 ------

@@ -60,7 +60,7 @@ Every device inside the macro is counted once, in the group of the instance that
 Results
 -------
 
-The noise bench in the clean-clone CI run of commit a35aaa1 named in the README (extracted core, schematic blocks around it), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
+The noise bench in the clean-clone CI run of commit 046b9be named in the README (extracted core, schematic blocks around it), dBc/Hz at 1 MHz from the carrier at code 8 and VTUNE at VDD/2. "Varactor gates" is the frequency modulation of the four gate networks, which the varactor group also holds; "core at op" is the core's share without the conduction weight of the pair devices.
 
 .. list-table::
    :header-rows: 1
@@ -80,22 +80,22 @@ The noise bench in the clean-clone CI run of commit a35aaa1 named in the README 
    * - tt, even
      - 3.5007
      - 2.237
-     - -123.61
+     - -123.58
      - -112.25
      - -111.88
      - -130.87
      - -129.20
      - -132.02
-     - -130.07
-     - -134.89
+     - -130.06
+     - -134.93
      - -111.72
    * - tt, expansion
      - 4.0417
      - 1.875
-     - -120.93
+     - -120.92
      - -112.49
      - -111.74
-     - -129.12
+     - -129.08
      - -127.07
      - -129.16
      - -130.15
@@ -104,91 +104,91 @@ The noise bench in the clean-clone CI run of commit a35aaa1 named in the README 
    * - tt, odd
      - 4.7130
      - 1.705
-     - -119.98
-     - -112.44
-     - -111.58
-     - -126.94
+     - -119.99
+     - -112.45
+     - -111.59
+     - -126.85
      - -125.71
-     - -127.29
-     - -130.81
+     - -127.30
+     - -130.82
      - -131.96
-     - -111.35
+     - -111.36
    * - ss_1v62_m20, even
      - 3.3850
      - 2.285
-     - -121.90
-     - -111.49
-     - -110.86
-     - -131.97
-     - -129.25
+     - -121.86
+     - -111.45
+     - -110.82
+     - -131.96
+     - -129.24
      - -133.09
-     - -126.15
-     - -131.01
-     - -110.84
+     - -126.13
+     - -130.99
+     - -110.80
    * - ss_1v62_m20, expansion
      - 3.8994
      - 1.889
-     - -117.56
-     - -110.21
-     - -108.90
+     - -117.58
+     - -110.23
+     - -108.93
      - -130.79
-     - -126.00
+     - -126.02
      - -130.08
-     - -120.18
-     - -129.72
-     - -108.97
+     - -120.23
+     - -129.76
+     - -108.99
    * - ss_1v62_m20, odd
-     - 4.5462
+     - 4.5461
      - 1.701
-     - -119.82
-     - -113.22
-     - -111.88
-     - -128.80
-     - -126.29
+     - -120.15
+     - -113.53
+     - -112.19
+     - -128.39
+     - -126.40
      - -128.06
-     - -126.60
-     - -131.50
-     - -111.90
+     - -126.86
+     - -131.80
+     - -112.18
    * - ff_1v98_85, even
      - 3.6325
-     - 2.059
-     - -122.47
-     - -111.36
+     - 2.057
+     - -122.45
+     - -111.37
      - -111.26
-     - -130.42
+     - -130.38
      - -127.76
      - -130.80
-     - -130.79
+     - -130.80
      - -134.71
      - -110.84
    * - ff_1v98_85, expansion
-     - 4.2008
-     - 1.721
-     - -119.46
+     - 4.2007
+     - 1.719
+     - -119.45
      - -110.44
-     - -110.11
-     - -127.95
+     - -110.12
+     - -128.04
      - -125.63
-     - -128.09
-     - -130.82
+     - -128.08
+     - -130.83
      - -131.98
-     - -109.68
+     - -109.69
    * - ff_1v98_85, odd
-     - 4.8972
-     - 1.561
-     - -118.50
+     - 4.8971
+     - 1.559
+     - -118.49
      - -110.19
      - -109.79
-     - -125.88
-     - -124.44
+     - -125.93
+     - -124.43
      - -126.39
      - -131.48
      - -130.29
-     - -109.30
+     - -109.29
 
-pn_worst is -111.35 at tt, -108.97 at ss_1v62_m20 and -109.30 dBc/Hz at ff_1v98_85, against the stretch row's -108 and the limit of -102. The pairs set it: their white noise near the carrier lies 6.6 to 11.4 dB above the tank's share at every band centre. At tt their offset part, the noise of their bias network and their flicker through the pushing by a current into the tank, is -117.5, -121.9 and -124.9 dBc/Hz (even, expansion, odd), 4.4 to 13.1 dB below their white part at the operating point (computed with the bench's own procedures from the tt run of the CI run of 6220b70, from its pushing at M and the core's densities at the offset, and not computed again for the run above). A version with the pairs' bias resistances halved did not lower the estimate (``doc/design_failures.rst``). The conduction weight of the pair devices is 0.80 to 0.88 at tt, 0.71 to 0.79 at ss_1v62_m20 and 0.91 to 0.97 at ff_1v98_85, where the swing is smallest against the pairs' overdrive; it lowers the core's share by 0.1 to 1.3 dB. Every other device keeps its operating-point density, so those shares are upper estimates.
+pn_worst is -111.36 at tt, -108.99 at ss_1v62_m20 and -109.29 dBc/Hz at ff_1v98_85, against the stretch row's -108 and the limit of -102. The pairs set it: their white noise near the carrier lies 6.6 to 11.3 dB above the tank's share at every band centre. At tt their offset part, the noise of their bias network and their flicker through the pushing by a current into the tank, is -117.5, -121.9 and -124.9 dBc/Hz (even, expansion, odd), 4.4 to 13.1 dB below their white part at the operating point (computed with the bench's own procedures from the tt run of the CI run of 6220b70, from its pushing at M and the core's densities at the offset, and not computed again for the run above). A version with the pairs' bias resistances halved did not lower the estimate (``doc/design_failures.rst``). The conduction weight of the pair devices is 0.80 to 0.88 at tt, 0.71 to 0.79 at ss_1v62_m20 and 0.91 to 0.97 at ff_1v98_85, where the swing is smallest against the pairs' overdrive; it lowers the core's share by 0.1 to 1.3 dB. Every other device keeps its operating-point density, so those shares are upper estimates.
 
-The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 7.0 to 13.2 dB below the tank's, under the 10 dB aimed at in seven of the nine band centres (all but even and expansion mode at ss_1v62_m20). In the CI run of 6220b70, before the tail was gated by the pair enables and the buffer's reference gate was coupled to M, it lay 8.0 to 13.9 dB below the tank's, and at tt it has risen by 0.6 to 1.9 dB since. The six devices of the enable gate give 0.08 to 0.11% of the tail's noise power at M near twice the carrier in the run above, and the cause of the rest of the rise was not studied. The three attempts below were made while the circuit of 6220b70 was designed. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of the attempt's run only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on an intermediate commit of this change, not kept in the history, with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.5 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.4 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on the same intermediate commit with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
+The tail's share is its white noise near twice the carrier, 80% of it from the tail device's channel, and lies 6.9 to 13.2 dB below the tank's, under the 10 dB aimed at in seven of the nine band centres (all but even and expansion mode at ss_1v62_m20). In the CI run of 6220b70, before the tail was gated by the pair enables and the buffer's reference gate was coupled to M, it lay 8.0 to 13.9 dB below the tank's, and at tt it has risen by 0.6 to 1.9 dB since. The six devices of the enable gate give 0.08 to 0.11% of the tail's noise power at M near twice the carrier in the CI run of a35aaa1, and the cause of the rest of the rise was not studied. The enable driver, which now sources the pairs' bias networks from VDD in place of the enable pins, moved the least margin (tt, odd) from 7.0 to 6.9 dB. The three attempts below were made while the circuit of 6220b70 was designed. A 5.4 pF capacitor on M took it 5 to 15 dB lower, but raised the core's and the tank's shares by 1.0 to 2.6 dB (h_rms at A1 moved by 1 to 4% only, and the cause was not studied further), and pn_worst rose to -109.09 at tt and -107.8 dBc/Hz at ff_1v98_85 (``signoff sim`` on an intermediate commit of this change, not kept in the history); it was reverted. A third attempt, a 2 pF MIM capacitor on M (``cap_mim_m3_1``, 32 by 32 um, in the schematic and the extraction of a copy), met the 10 dB at tt: the tail's share fell to -135.18, -139.41 and -142.95 dBc/Hz (even, expansion, odd), 11.4 to 24.3 dB below the tank's, against 8.0 to 9.5 dB in the base run of ``make noise-convergence`` below, whose bench differs from that of the attempt's run only in the switch and buffer gates' pushing segments. But the tank's share rose by up to 1.3 dB (odd: -118.65 against -119.96) and the core's by 0.4 to 1.3 dB, and pn_worst at tt rose from -111.37 to -110.16 dBc/Hz (``signoff sim`` of the noise bench at tt on an intermediate commit of this change, not kept in the history, with the capacitor added, extracted core, schematic blocks); a smaller total is worth more than the tail's margin, so it is not in the design. Three attempts are recorded, and ``noise_tail_share`` stays open in ``signoff/pending``. The varactor gate networks' share lies 7.3 to 12.5 dB below the tank's, and the varactor group with the near-carrier noise of its 3.3 kohm loading 5.3 to 8.4 dB below it, under the 6 dB aimed at in even and odd mode at tt and ff_1v98_85. The gate resistor R1 sets both parts, the loading's noise as 1/R1 and the gates' frequency modulation as R1, and at 3.3 kohm they are already near equal (even mode at tt: loading about -132.3, gates -132.0 dBc/Hz), so the sum is near its least for this topology. A third attempt, R1 doubled to 12 um (about 6.5 kohm, in the schematic and in the extracted netlist of a copy, without a redrawn layout), confirmed it: the gates' share rose by 2.2 to 2.4 dB and the varactor group's by 0.5 to 1.2 dB (odd mode at tt: -124.44 against -125.68 dBc/Hz, 4.3 dB below the tank's), while the swing rose 2 to 3% (``signoff sim`` of the noise bench at tt on the same intermediate commit with that change). With the coupling capacitor and the varactor as they are, no value of R1 reaches the 6 dB, because the sum of the two parts is least where they are equal; the gate DC-coupled to the tank, which has no bias resistor, was not tried. Three attempts are recorded, and ``noise_varactor_share`` stays open in ``signoff/pending``.
 
 Convergence
 -----------

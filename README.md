@@ -85,7 +85,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit a35aaa1 (2026-12-25), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. It ended with SIGNOFF OPEN on `signoff/lowtrio.toml`, whose one failed row, search_model at ss_1v62_m20, is listed in `signoff/pending`, and with SIGNOFF PASS on `signoff/lowtrio_core.toml`. The later commit changes only documents, plots, `signoff/pending` and the committed model parameters, all taken from this run. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
+The figures below come from a run of `.ci/run` on a clean clone of commit 046b9be (2026-12-26), with an empty HOME and a copy of the shared folder beside it, which ran `signoff run` on `signoff/lowtrio.toml` and `signoff/lowtrio_core.toml`. It ended with SIGNOFF PASS on both. The later commit changes only documents, plots and `signoff/pending`, all taken from this run. Every bench that holds the oscillator core simulates the drawn core from its merged C-only extraction, with the schematic netlists of the tail mirror, enable driver, buffer, dummy loads and prescaler around it (view "extracted" below). The benches that hold PRESC_EN low (bands, model, noise, codes and settle) simulate `lowtrio_vco` from `bench/vco.spice`, the macro top with its prescaler cut after the CML divider, because the idle stages behind the divider took most of each run (see `doc/design_failures.rst`). The buffer and prescaler benches hold no core and simulate schematics alone. signoff's own report marks every row "on the schematic", because the blocks around the core are still schematics. The rows above the model rows come from transistors. The corners are tt (1.8 V, 27 C), ss_1v62_m20 (ss, 1.62 V, -20 C, high R and C) and ff_1v98_85 (ff, 1.98 V, 85 C, low R and C). Each figure is the worst over the corners that its row names.
 
 | Row | Figure | Worst value | At | Limit | View | Run |
 |---|---|---|---|---|---|---|
@@ -93,27 +93,28 @@ The figures below come from a run of `.ci/run` on a clean clone of commit a35aaa
 | band_high_edge | bands.f_max_ghz | 5.137 GHz | ss_1v62_m20 | at least 4.99 | extracted | CI run |
 | overlap_low_mid | bands.overlap_low_mid_pct | 2.80% | ff_1v98_85 | at least 2 | extracted | CI run |
 | overlap_mid_high | bands.overlap_mid_high_pct | 2.63% | ff_1v98_85 | at least 2 | extracted | CI run |
-| fine_covers_step | bands.fine_over_step | 1.73 | ss_1v62_m20 | at least 1 | extracted | CI run |
+| fine_covers_step | bands.fine_over_step | 1.74 | ss_1v62_m20 | at least 1 | extracted | CI run |
 | swing | bands.swing_min_vpp | 1.110 Vpp | ff_1v98_85 | at least 0.6 | extracted | CI run |
 | reach_top_channel (own row) | bands.odd_code0_mid_ghz | 5.061 GHz | ss_1v62_m20 | at least 4.94 | extracted | CI run |
 | reach_bottom_channel (own row) | bands.even_code15_mid_ghz | 3.411 GHz | ff_1v98_85 | at most 3.434 | extracted | CI run |
-| code_settling (own row) | codes.settle_ns | 8.45 ns | ss_1v62_m20 | at most 15 | extracted | CI run |
-| phase_noise (estimate) | noise.pn_worst_dbc | -108.97 dBc/Hz | ss_1v62_m20 | at most -102 | extracted | CI run |
-| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -108.97 dBc/Hz | ss_1v62_m20 | at most -108, stretch | extracted | CI run |
-| supply_current | supply.idd_max_ma | 7.61 mA | tt | at most 8 | extracted | CI run |
-| settling (OUTP-OUTN) | settle.t90_max_ns | 17.0 ns | ss_1v62_m20 | at most 50 | extracted | CI run |
-| tail_gate_at_enable (own row) | settle.tail_gate_error_mv | 0.129 mV | tt | at most 3 | extracted | CI run |
+| code_settling (own row) | codes.settle_ns | 8.42 ns | ss_1v62_m20 | at most 15 | extracted | CI run |
+| phase_noise (estimate) | noise.pn_worst_dbc | -108.99 dBc/Hz | ss_1v62_m20 | at most -102 | extracted | CI run |
+| phase_noise_stretch (estimate) | noise.pn_worst_dbc | -108.99 dBc/Hz | ss_1v62_m20 | at most -108, stretch | extracted | CI run |
+| supply_current | supply.idd_max_ma | 7.78 mA | tt | at most 8 | extracted | CI run |
+| settling (OUTP-OUTN, every line through sky130_fd_sc_hd__buf_1) | settle.t90_max_ns | 15.5 ns | ss_1v62_m20 | at most 50 | extracted | CI run |
+| tail_gate_at_enable (own row) | settle.tail_gate_error_mv | 0.830 mV | ss_1v62_m20 | at most 3 | extracted | CI run |
 | search_tt | search.wrong_modes | 0 | tt | at most 0 | extracted | CI run |
+| search_model_match (own row) | search.model_disagreements | 0 | tt | at most 0 | model against extracted | CI run |
 | whole_modes | whole.modes_dividing | 3 | every corner | at least 3 | extracted | CI run |
 | whole_modes_mismatch | whole.modes_dividing | 3 in each of 8 samples | tt | at least 3 | extracted | CI run |
 | buffer_top_swing (own row) | buffer.swing_5g4_vpp | 0.689 Vpp | ff_1v98_85 | at least 0.6 | schematic | CI run |
 | prescaler_top_ratio (own row) | prescaler.ratio_5g6 | 32.000 | every corner | 31.84 to 32.16 | schematic | CI run |
 | core_modes (lowtrio_core.toml) | core.modes_oscillating | 3 | every corner | at least 3 | extracted | CI run |
 | core_area (stretch) | lowtrio_core.area_um2 | 67,392 um2 | | reported | extracted | CI run |
-| calibration | model.cal_error_pct | 0.756% | ff_1v98_85 | at most 1 | model with the FSM RTL | CI run |
-| model_agreement | model.freq_error_pct | 0.628% | ff_1v98_85 | at most 1 | model against extracted | CI run |
-| search_model | model.search_wrong_modes | 1, open in `signoff/pending` | ss_1v62_m20 | at most 0 | model with the FSM RTL | CI run |
-| fsm_bench | fsm.failures | 0 of 6,891 checks | | at most 0 | RTL with the model | CI run |
+| calibration | model.cal_error_pct | 0.738% | ff_1v98_85 | at most 1 | model with the FSM RTL | CI run |
+| model_agreement | model.freq_error_pct | 0.636% | ff_1v98_85 | at most 1 | model against extracted | CI run |
+| search_model | model.search_wrong_modes | 0 | every corner | at most 0 | model with the FSM RTL | CI run |
+| fsm_bench | fsm.failures | 0 of 7,397 checks | | at most 0 | RTL with the model | CI run |
 | fsm_reset | fsm.unknown_outputs | 0 | | at most 0 | RTL | CI run |
 | fsm_setup_slack | flow.setup_slack_ns | 2.13 ns | slow | at least 0 | routed | CI run |
 | fsm_hold_slack | flow.hold_slack_ns | 0.104 ns | fast | at least 0 | routed | CI run |
@@ -123,7 +124,7 @@ The bands in the same run, read over every code and VTUNE from 0.2 V to VDD - 0.
 
 | Corner | Low (even), GHz | Middle (expansion), GHz | High (odd), GHz |
 |---|---|---|---|
-| tt | 3.233 to 3.887 | 3.714 to 4.518 | 4.331 to 5.267 |
+| tt | 3.233 to 3.887 | 3.714 to 4.518 | 4.330 to 5.267 |
 | ss_1v62_m20 | 3.105 to 3.795 | 3.557 to 4.404 | 4.146 to 5.137 |
 | ff_1v98_85 | 3.377 to 3.997 | 3.888 to 4.652 | 4.533 to 5.418 |
 
@@ -131,31 +132,31 @@ At code 8 in odd mode at tt, VTUNE at VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V giv
 
 The drawn core is 67,392 um2 (signoff's figure `lowtrio_core.area_um2`). It passes DRC in KLayout and in Magic and matches its schematic in LVS, and its merged extraction holds 152 devices and 428 capacitances. signoff puts 3,092 fF of wiring on the whole core (`lowtrio_core.wiring_fF`), and the core bench finds 153.9 to 160.6 fF on the four tank nodes. That is well above the 70 fF a node that the plan allowed, because the 175 fF fixed capacitor of each bank quarter was removed and the drawn wiring now takes its place (see the design review, T3). The two calibration-reach rows above, which set that budget, are met. The planted missing via is caught by LVS.
 
-The phase noise is an estimate, which `doc/phase_noise.rst` describes with its convergence record. In the CI run the worst band centre is expansion mode at ss_1v62_m20 (-108.97 dBc/Hz), with odd mode at ff_1v98_85 at -109.30 and the worst at tt -111.35 (odd). The negm pairs' white noise near the carrier sets it at every band centre, 6.6 to 11.4 dB above the tank's share. The tail's share lies 7.0 to 13.2 dB below the tank's, short of the 10 dB aimed at in seven of the nine band centres (all but even and expansion mode at ss_1v62_m20), and the varactor group's 5.3 to 8.4 dB below it, short of the 6 dB aimed at in four; both stay open in `signoff/pending` after three recorded attempts each. Against the CI run of 6220b70, before the tail was gated by the pair enables and the buffer's reference gate was coupled to M, the tail's share at tt rose by 0.6 to 1.9 dB and pn_worst at ss_1v62_m20 moved from -109.26 to -108.97 dBc/Hz. The six devices of the tail's enable gate give 0.08 to 0.11% of the tail's noise power at M near twice the carrier, and the cause of the rest of the rise was not studied. The datasheet gives every source's share at the nine band centres. In `make noise-convergence` at tt (outside CI, on a clean clone of 6220b70, before that change, extracted core with schematic blocks) every sensitivity that the estimate relies on moved by at most 1.8%, every share by at most 0.15 dB and the total by at most 0.04 dB when the injected charge and the pushes were halved or doubled and when the time step was halved (the switch and buffer gates' shared pushing, a bound, moved more in expansion and odd mode, where it is under 2.4 MHz/V), and a seeded transient-noise run agreed with the tank's share within 0.76 dB in each mode.
+The phase noise is an estimate, which `doc/phase_noise.rst` describes with its convergence record. In the CI run the worst band centre is expansion mode at ss_1v62_m20 (-108.99 dBc/Hz), with odd mode at ff_1v98_85 at -109.29 and the worst at tt -111.36 (odd). The negm pairs' white noise near the carrier sets it at every band centre, 6.6 to 11.3 dB above the tank's share. The tail's share lies 6.9 to 13.2 dB below the tank's, short of the 10 dB aimed at in seven of the nine band centres (all but even and expansion mode at ss_1v62_m20), and the varactor group's 5.3 to 8.4 dB below it, short of the 6 dB aimed at in four; both stay open in `signoff/pending` after three recorded attempts each. Against the CI run of 6220b70, before the tail was gated by the pair enables and the buffer's reference gate was coupled to M, the tail's share at tt rose by 0.6 to 1.9 dB and pn_worst at ss_1v62_m20 moved from -109.26 to -108.97 dBc/Hz. The six devices of the tail's enable gate give 0.08 to 0.11% of the tail's noise power at M near twice the carrier (CI run of a35aaa1), and the cause of the rest of the rise was not studied. The enable driver then moved the tail's least margin (tt, odd) from 7.0 to 6.9 dB and pn_worst to -108.99 dBc/Hz. The datasheet gives every source's share at the nine band centres. In `make noise-convergence` at tt (outside CI, on a clean clone of 6220b70, before that change, extracted core with schematic blocks) every sensitivity that the estimate relies on moved by at most 1.8%, every share by at most 0.15 dB and the total by at most 0.04 dB when the injected charge and the pushes were halved or doubled and when the time step was halved (the switch and buffer gates' shared pushing, a bound, moved more in expansion and odd mode, where it is under 2.4 MHz/V), and a seeded transient-noise run agreed with the tank's share within 0.76 dB in each mode.
 
 The crossing corners and the mismatch spread are in `doc/crossings.rst`; they were run on the circuit before the phase-noise rebuild and not run again. At slow transistors with low R and C, both overlaps fell to 1.3 to 1.4% there (open in `signoff/pending`), while the bands still joined. A coil that moves the modes 0.8% closer read 2.22% and 2.08% at that corner in a `signoff sim` run of the bands bench on a copy (extracted core, schematic blocks), as that page describes; it is not in the design, because only the bands bench at three corners was run on it.
 
-The model, logic and flow rows come from the same CI run. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, and `model/params/` holds the parameters that it fitted in that run. In the model's band-centre searches at WINDOW = 2, the low band's target at ss_1v62_m20 counts 30 in the middle band and 26 in the low band against 28, a tie, which the FSM settles for the middle band, so search_model misses there by one mode; which way the counts fall depends on the phase of PRESC against the count window (see `signoff/pending`). The FSM waits 62.5 ns before each count, longer than the code settling time. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.58 to 4.56% over the three corners (a patched copy still matches in LVS), the planted inverted SAR decision gave 962 failures in the FSM testbench, and the planted tail mirror ratio raised the supply current to 10.84 mA against its limit of 8. The datasheet is `doc/datasheet.rst`.
+The model, logic and flow rows come from the same CI run. The model bench fits each corner from its own transistor runs of the extracted core at a 2.5 ps step, with the start-up time read from the mode lines while EN is already high, as the FSM leaves reset (6.0 to 10.5 ns at tt, 7.5 to 15 ns at ss_1v62_m20 and 6.0 to 7.0 ns at ff_1v98_85). `model/params/` holds the parameters that the model bench fitted in the clean-clone CI run of 908bc13, which differ from those of the run above in the seventh significant digit. The search bench runs its three band-centre searches on the model as well, with the committed parameters of its corner and the timing of the transistor searches, and the model chose the transistors' mode for each target (row search_model_match, at tt). In `make searches` on commit 908bc13 (outside CI, extracted core, schematic blocks, model parameters of that commit) the transistor searches at ss_1v62_m20 and ff_1v98_85 chose each target's own band, and the model chose the same modes (row search_model_match_corners of `searches/lowtrio_searches.toml`, met at both), also when the model searches were run again with the parameters now committed against the same transistor logs. The low band's target lies near a tie at ss_1v62_m20, where the transistors count 31 in the middle band and 27 in the low band against TARGET 28, and the model 31 and 26, so which mode is kept there rests on the phase of PRESC against the count window. The FSM waits 62.5 ns before each count, longer than the code settling time. The routed FSM has 997 cells, within the budget of 1,000 (see `doc/design_failures.rst`). In the fault check of that run, the planted bank weight slip raised the calibration residual to 3.61 to 4.58% over the three corners (a patched copy still matches in LVS), the planted inverted SAR decision gave 1,029 failures in the FSM testbench, and the planted tail mirror ratio raised the supply current to 10.99 mA against its limit of 8. The datasheet is `doc/datasheet.rst`.
 
 ### Bench wall and CPU times in the CI run
 
-These times come from the CI run of a35aaa1 named above, on a machine of 8 cores, as `bench/times.tcl` printed them there. A run's wall time spans its folder's files. Its CPU time is the user and system time of its ngspice runs, which GNU time writes beside each deck that a command bench (bands, noise, model, search) runs. The deck benches are run by signoff itself, one ngspice process each, and leave no CPU record, so their CPU time is not measured ("-"); the fsm and flow benches run no ngspice. signoff runs eight benches at a time and each command bench up to three ngspice processes, so the cores were shared throughout and each wall time is longer than the bench takes alone.
+These times come from the CI run of 046b9be named above, on a machine of 8 cores, as `bench/times.tcl` printed them there. A run's wall time spans its folder's files. Its CPU time is the user and system time of its ngspice runs, which GNU time writes beside each deck that a command bench (bands, noise, model, search) runs. The deck benches are run by signoff itself, one ngspice process each, and leave no CPU record, so their CPU time is not measured ("-"); the fsm and flow benches run no ngspice. signoff runs eight benches at a time and each command bench up to three ngspice processes, so the cores were shared throughout and each wall time is longer than the bench takes alone.
 
 | Bench | Run | Wall time (s) | CPU time (s) |
 |---|---|---|---|
-| settle | tt, ss_1v62_m20, ff_1v98_85 | 1299, 1082, 1064 | - |
-| model | tt, ss_1v62_m20, ff_1v98_85 | 889, 891, 766 | 999, 981, 940 |
-| bands | each corner | 839 to 849 | 1056 to 1066 |
-| noise | each corner | 560 to 580 | 569 to 580 |
-| search | tt | 626 | 974 |
-| whole | tt, ss_1v62_m20, ff_1v98_85 | 650, 397, 293 | - |
-| whole | tt, each of 8 samples | 229 to 297 | - |
-| supply | tt | 496 | - |
-| flow | once | 228 | - |
-| prescaler | each corner | 110 to 111 | - |
-| codes | each corner | 107 to 111 | - |
-| fsm | once | 32 | - |
-| buffer | each corner | 11 to 12 | - |
-| core (`lowtrio_core.toml`) | each corner | 49 to 50 | - |
+| settle | tt, ss_1v62_m20, ff_1v98_85 | 1246, 1103, 1102 | - |
+| model | tt, ss_1v62_m20, ff_1v98_85 | 1043, 1039, 889 | 1203, 1228, 1159 |
+| bands | each corner | 912 to 927 | 1139 to 1172 |
+| noise | each corner | 567 to 587 | 590 to 602 |
+| search | tt | 661 | 1033 |
+| whole | tt, ss_1v62_m20, ff_1v98_85 | 731, 521, 356 | - |
+| whole | tt, each of 8 samples | 284 to 342 | - |
+| supply | tt | 510 | - |
+| flow | once | 278 | - |
+| prescaler | each corner | 130 to 139 | - |
+| codes | each corner | 136 to 144 | - |
+| fsm | once | 51 | - |
+| buffer | each corner | 15 to 16 | - |
+| core (`lowtrio_core.toml`) | each corner | 52 to 55 | - |
 
-The whole `.ci/run` took 47 minutes of wall time and 314 minutes of user CPU (`time .ci/run`), 17 minutes over the aim of 30 and within the limit of 120. The spec group of `lowtrio.toml` took 34 minutes and its fault check 11 minutes, most of it the bank weight slip, which runs the model bench again at every corner. The settle bench is now the longest bench: it runs 810 ns, where it ran 570 ns, with its control lines through kit buffers, and a `signoff sim` of it at tt, with two other ngspice runs beside it, took 7.5 minutes of wall time. The benches whose decks did not change took 31 to 42% more CPU than in the CI run of 6220b70 (bands 1,056 to 1,066 s a corner against 767 to 772 s), and the cause was not studied. The noise bench's time step (2 ps) is printed as `max_step_ps`, and a 1 ps run on 6220b70 moved the estimate by at most 0.04 dB (`doc/phase_noise.rst`). Every bench with a time-out in `signoff/lowtrio.toml` took at most half of it in this run.
+The whole `.ci/run` took 54 minutes of wall time and 356 minutes of user CPU (`time .ci/run`), 24 minutes over the aim of 30 and within the limit of 120. The spec group of `lowtrio.toml` took 37 minutes and its fault check 15 minutes, most of it the bank weight slip, which runs the model bench again at every corner. The settle bench is the longest bench: it runs 810 ns with every control line through sky130_fd_sc_hd__buf_1, and a `signoff sim` of it at tt, with two other ngspice runs beside it, took 7.5 minutes of wall time on an earlier circuit. The model bench now holds each mode run 20 ns longer, because its mode lines rise 20 ns after EN. The bands bench, whose deck did not change, took 1,139 to 1,172 s of CPU a corner, against 1,056 to 1,066 s in the CI run of a35aaa1 and 767 to 772 s in that of 6220b70, and the cause was not studied. The noise bench's time step (2 ps) is printed as `max_step_ps`, and a 1 ps run on 6220b70 moved the estimate by at most 0.04 dB (`doc/phase_noise.rst`). `make searches` took 6 minutes of wall time and 33 minutes of user CPU on an otherwise idle machine. Every bench with a time-out in `signoff/lowtrio.toml` took at most half of it in this run.
