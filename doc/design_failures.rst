@@ -58,7 +58,7 @@ Output slow to start after the no-pair state
    With EN high and every mode line low, as the calibration FSM holds them in reset, no pair sank the tail current, so M and the four tank nodes rose to VDD and the buffer's input gate settled behind its coupling capacitor at that level. When the first pair started, the mean of A1 fell by about 1.1 V, the gate followed it and cut the input device off, and OUTP-OUTN came back only with the 61 kohm bias resistor's time constant. The settle bench, once it read OUTP-OUTN and held that state for 160 ns, gave 56.5 ns at tt against 50 ns. The settle bench had read only the tank pairs, and only after enables with a mode already set. The tail is now enabled by EN and either pair enable, so the tank rests near VSS while no pair is on. That alone gave 32.5 ns at tt, because the rise of the tank's mean at start-up, about 0.5 V, still offset the buffer's input for the same time constant, as it does after every enable. The buffer's reference gate is now coupled to the centre tap M in place of VSS, so a step of the tank's DC level moves both gates alike, and the bench gave 9, 17 and 9 ns at tt, ss_1v62_m20 and ff_1v98_85. These runs were ``signoff sim`` runs of the settle bench (extracted core, schematic blocks), the first two on the circuit before the fix and with the tail fix alone.
 
 Band start hung on the loaded pair enables
-   Each pair's gate bias is lifted above M through res_high_po from its enable, so an enable pin carried the bias current of its two pairs, about 120 uA while M still rests near VSS after the no-pair state. At ss_1v62_m20 a sky130_fd_sc_hd__buf_2 held EN_INNER only near 0.9 V against that load, and the tail's enable gate, whose EN_INNER device is then weakly on, took 12 to 22 ns to turn the tail on. In the transistor mode search at ss_1v62_m20 the middle band counted 31 and the low band 26 against TARGET 28, and the FSM chose the low band. The model, whose start-up time had been fitted after EN with a mode already set and every line behind 200 ohm (4.5 ns), counted 30 and 26 under the same FSM timing, a tie, and kept the middle band. With a sky130_fd_sc_hd__buf_1 on every line, the settle bench at ss_1v62_m20 saw no oscillation by the end of four of its eight segments (after enable, after the changes to expansion and to odd, and after the no-pair state), and it read each of them as settled at 0 ns, because it compared a segment's swing only with its own final value. A block of two inverters for each pin (``enable_driver``) now sources the bias networks from VDD, so each pin is a CMOS gate input, and the model bench fits the start-up time from the mode lines with EN already high, as the FSM leaves reset. The settle bench drives every line through sky130_fd_sc_hd__buf_1 and fails a segment that ends below 0.3 V of swing. With the driver, the buf_1 settle bench read 15.5 ns at ss_1v62_m20 (9 ns after the no-pair state), the fitted start-up times are 6 to 15 ns, and the model chose the transistors' mode for each band-centre target at every corner. The supply current at tt rose from 7.61 to 7.78 mA, by the bias current that the pins carried before. The figures before the fix come from ``signoff sim`` runs of the search bench and of the settle bench with buf_1 lines at ss_1v62_m20, and from the search bench's model searches read against that search's logs with the parameters then committed. Those after it come from ``signoff sim`` runs of the model, search, settle and supply benches (extracted core, schematic blocks), and the clean-clone CI run of 046b9be gave the same settling and start-up figures.
+   Each pair's gate bias is lifted above M through res_high_po from its enable, so an enable pin carried the bias current of its two pairs, which is largest while M still rests near VSS after the no-pair state. At ss_1v62_m20 a sky130_fd_sc_hd__buf_2 could not hold the pin at VDD against that load (EN_INNER read 1.217 V after mode_done in the search bench's middle-band run, with VDD at 1.62 V), and the tail's enable gate, whose EN_INNER device is then only weakly on, turned the tail on late. In the transistor mode search at ss_1v62_m20 the middle band counted 31 and the low band 26 against TARGET 28, and the FSM chose the low band. The model, whose start-up time had been fitted after EN with a mode already set and every line behind 200 ohm (4.5 ns), counted 30 and 26 under the same FSM timing, a tie, and kept the middle band. With a sky130_fd_sc_hd__buf_1 on every line, the settle bench at ss_1v62_m20 saw no oscillation by the end of four of its eight segments (after enable, after the changes to expansion and to odd, and after the no-pair state), and it read each of them as settled at 0 ns, because it compared a segment's swing only with its own final value. A block of two inverters for each pin (``enable_driver``) now sources the bias networks from VDD, so each pin is a CMOS gate input, and the model bench fits the start-up time from the mode lines with EN already high, as the FSM leaves reset. The settle bench drives every line through sky130_fd_sc_hd__buf_1 and fails a segment that ends below 0.3 V of swing. With the driver, the buf_1 settle bench read 15.5 ns at ss_1v62_m20 (9 ns after the no-pair state), the fitted start-up times are 6 to 15 ns, and the model chose the transistors' mode for each band-centre target at every corner. The supply current at tt rose from 7.61 to 7.78 mA, by the bias current that the pins carried before. The figures before the fix come from ``signoff sim`` runs of the search bench and of the settle bench with buf_1 lines at ss_1v62_m20, and from the search bench's model searches read against that search's logs with the parameters then committed. Those after it come from ``signoff sim`` runs of the model, search, settle and supply benches (extracted core, schematic blocks), and the clean-clone CI run of 046b9be gave the same settling and start-up figures.
 
 FSM testbench met no tie at window 10
    With the start-up times fitted from the mode lines, the FSM testbench at tt met no tie of the mode search at window 10, and its check that one is met failed in the clean-clone CI run of 908bc13. It seeks a tie by moving the enable against the reference clock over one edge spacing of the middle band, and then searches again at the mean of the two counts when their sum is even. The enable moves only the middle band's count, because the neighbour band starts on a clock edge, and with the new start-up times every sum was odd. The testbench now also steps VTUNE by 2 mV, which moves both counts, until each side meets a tie. With the parameters of that run it met 16 ties at window 10 in 40 searches, and with the parameters committed before the change it meets 12 in 24, at its first VTUNE step, as before.

@@ -176,7 +176,7 @@ The signed-off circuit was reviewed for the figures that must hold on silicon. U
      - Tail gated by the pair enables, buffer reference gate on M.
      - ``settling`` at every corner
    * - U5
-     - A buf_2 held a loaded pair enable near 0.9 V at ss_1v62_m20, so bands started late and the model's search disagreed.
+     - A buf_2 could not hold a loaded pair enable at VDD at ss_1v62_m20, so bands started late and the model's search disagreed.
      - Blocks ``search_model``
      - Pair enables buffered in the macro, start-up fitted from the mode lines.
      - ``search_model_match``, ``make searches``
